@@ -1,0 +1,1 @@
+"""Characterisation: ngspice runs on the extracted netlists."""

@@ -1,0 +1,663 @@
+"""Device-stress bench, which compares the peak of every terminal pair of every MOS device with the kit's ratings."""
+
+import argparse
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from molt.topology import MODELS
+
+OXIDES = {model: oxide for (kind, oxide), model in MODELS.items()}
+
+LIMITS = {
+    ("lv", "ds"): 1.50,
+    ("lv", "gate"): 1.65,
+    ("hv", "ds"): 3.30,
+    ("hv", "gate"): 3.30,
+}
+
+# The thick-oxide gate rating holds only from these lengths up, so a shorter device has no rating here.
+RATED_LENGTH = {"sg13_hv_nmos": 0.6e-6, "sg13_hv_pmos": 0.5e-6}
+
+PAIRS = {
+    "ds": ("drain", "source"),
+    "gs": ("gate", "source"),
+    "gd": ("gate", "drain"),
+    "gb": ("gate", "bulk"),
+}
+CLASSES = {"ds": "ds", "gs": "gate", "gd": "gate", "gb": "gate"}
+
+GROUND_NETS = {"0", "gnd"}
+
+SUFFIXES = {
+    "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
+    "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18,
+}
+
+
+class StressError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Scenario:
+    kind: str
+    frequency: float = 500e6
+    load: float = 10e-15
+    cycles: int = 4
+    edge: float = 20e-12
+    ramp: float = 1e-6
+    settle: float = 20e-9
+    # input level during a ramp or a static run, where high follows the input's supply
+    held: str = "low"
+    # upper minus lower supply of the cell's window pair, for static runs
+    window: float = None
+    max_step: float = 5e-12
+
+
+@dataclass(frozen=True)
+class Cell:
+    supplies: tuple
+    scenarios: dict
+    input: str = "A"
+    output: str = "Y"
+    ground: str = "VSS"
+    input_levels: tuple = ("VSS", "VDD")
+    window: tuple = ()
+
+
+# placeholder for the largest load of the Liberty index until the index is fixed
+LARGEST_LOAD = 0.3e-12
+
+RAMP_STEP = 100e-12
+
+# Corners through each input edge and for a while after it force time points there, so that the coarse step of
+# the ramp runs still resolves the overshoot that follows an edge.
+EDGE_FOLLOW = 200e-12
+
+CELLS = {
+    "MOLT_LSHV_X1": Cell(
+        supplies=("VDD", "VDDIO"),
+        scenarios={
+            "toggle_500m": Scenario("toggle", frequency=500e6),
+            "toggle_1g": Scenario("toggle", frequency=1e9),
+            "power_up": Scenario("power_up", max_step=RAMP_STEP),
+        },
+    ),
+    "MOLT_LSCI_X1": Cell(
+        supplies=("VDD", "VDDH"),
+        window=("VDDH", "VDD"),
+        scenarios={
+            "toggle_500m": Scenario("toggle", frequency=500e6),
+            "toggle_1g": Scenario("toggle", frequency=1e9),
+            "toggle_500m_largest_load": Scenario("toggle", frequency=500e6, load=LARGEST_LOAD),
+            "toggle_1g_largest_load": Scenario("toggle", frequency=1e9, load=LARGEST_LOAD),
+            "toggle_slow": Scenario("toggle", frequency=20e6, cycles=2, max_step=50e-12),
+            "power_up": Scenario("power_up", max_step=RAMP_STEP),
+            "power_down": Scenario("power_down", held="high", max_step=RAMP_STEP),
+            "window_low_input_low": Scenario("static", window=-0.3, held="low", max_step=RAMP_STEP),
+            "window_low_input_high": Scenario("static", window=-0.3, held="high", max_step=RAMP_STEP),
+            "window_high_input_low": Scenario("static", window=1.32, held="low", max_step=RAMP_STEP),
+            "window_high_input_high": Scenario("static", window=1.32, held="high", max_step=RAMP_STEP),
+        },
+    ),
+}
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    length: float = None
+
+    @property
+    def oxide(self):
+        return OXIDES[self.model]
+
+
+@dataclass
+class Waveform:
+    time: list
+    voltages: dict
+
+    def voltage(self, net):
+        key = net.lower()
+        if key in GROUND_NETS:
+            return [0.0] * len(self.time)
+        if key not in self.voltages:
+            raise StressError(f"net {net} is not in the waveform")
+        return self.voltages[key]
+
+
+@dataclass(frozen=True)
+class Peak:
+    device: str
+    model: str
+    pair: str
+    high: float
+    high_time: float
+    low: float
+    low_time: float
+    scenario: str = ""
+
+    @property
+    def oxide(self):
+        return OXIDES[self.model]
+
+    @property
+    def pair_class(self):
+        return CLASSES[self.pair]
+
+    @property
+    def limit(self):
+        return LIMITS[(self.oxide, self.pair_class)]
+
+    @property
+    def magnitude(self):
+        return max(abs(self.high), abs(self.low))
+
+    @property
+    def value(self):
+        return self.high if abs(self.high) >= abs(self.low) else self.low
+
+    @property
+    def time(self):
+        return self.high_time if abs(self.high) >= abs(self.low) else self.low_time
+
+    @property
+    def margin(self):
+        return self.limit - self.magnitude
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*", text.strip().lower())
+    if not match:
+        raise StressError(f"'{text}' is not a number")
+    number, suffix = match.groups()
+    return float(number) * SUFFIXES.get(suffix, 1.0)
+
+
+def logical_lines(text):
+    lines = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = re.split(r";|\s\$", raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise StressError(f"line {number}: continuation with no line before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def parse_device(line):
+    tokens = line.split()
+    positional = []
+    for token in tokens:
+        if "=" in token:
+            break
+        positional.append(token)
+    parameters = {}
+    for token in tokens[len(positional):]:
+        key, _, value = token.partition("=")
+        parameters[key.lower()] = value
+
+    # CDL gives the kit's devices as M lines, and extraction as X lines of the kit's subcircuits.
+    if tokens[0][0] in "mM":
+        if len(positional) < 6:
+            raise StressError("not a MOS line of the form 'M d g s b model'")
+        if positional[5].lower() not in OXIDES:
+            raise StressError(f"MOS model {positional[5]} has no rating in the stress bench")
+        nodes, model = positional[1:5], positional[5].lower()
+    else:
+        model = positional[-1].lower() if len(positional) > 1 else ""
+        if model not in OXIDES:
+            if "mos" in model:
+                raise StressError(f"MOS model {positional[-1]} has no rating in the stress bench")
+            return None
+        nodes = positional[1:-1]
+        if len(nodes) != 4:
+            raise StressError(f"{model} needs four nodes (d g s b), the line gives {len(nodes)}")
+
+    length = None
+    if "l" in parameters:
+        length = spice_number(parameters["l"])
+    return Device(tokens[0], model, *nodes, length=length)
+
+
+def parse_netlist(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise StressError(f"netlist {path} does not exist")
+
+    ports = None
+    devices = []
+    inside = False
+    for number, line in logical_lines(path.read_text()):
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt" and len(tokens) > 1 and tokens[1].lower() == cell.lower():
+            ports = [token for token in tokens[2:] if "=" not in token and token.lower() != "params:"]
+            inside = True
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside and keyword[0] in "mx":
+            try:
+                device = parse_device(line)
+            except StressError as error:
+                raise StressError(f"{path}, line {number}: {error}: {line}") from None
+            if device:
+                devices.append(device)
+
+    if ports is None:
+        raise StressError(f"{path} has no .subckt {cell}")
+    if not devices:
+        raise StressError(f"{cell} in {path} has no MOS device")
+
+    # one name per device, and a rated length for every thick-oxide device
+    names = [device.name.lower() for device in devices]
+    for name in names:
+        if names.count(name) > 1:
+            raise StressError(f"{path}: device name {name} appears twice")
+    for device in devices:
+        rated = RATED_LENGTH.get(device.model)
+        if rated is None:
+            continue
+        if device.length is None:
+            raise StressError(f"{path}: {device.name} ({device.model}) gives no length, so its gate rating is unknown")
+        if device.length < rated * (1 - 1e-6):
+            raise StressError(f"{path}: {device.name} ({device.model}) has L = {device.length * 1e6:.3f} um, "
+                              f"below the {rated * 1e6:.2f} um for which the gate rating holds")
+    return ports, devices
+
+
+def read_waveform(path, vectors):
+    path = Path(path)
+    if not path.is_file():
+        raise StressError(f"waveform {path} was not written")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise StressError(f"waveform {path} is empty")
+
+    header = [name.lower() for name in lines[0].split()]
+    if not header or header[0] != "time":
+        raise StressError(f"waveform {path} does not start with a header of vector names")
+    columns = {}
+    for vector, net in vectors.items():
+        if vector.lower() not in header:
+            raise StressError(f"{vector} was asked for and is not in {path}")
+        columns[net.lower()] = header.index(vector.lower())
+
+    time = []
+    values = {net: [] for net in columns}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise StressError(f"{path}, line {number}: {len(fields)} fields where the header has {len(header)} "
+                              f"(truncated or garbled)")
+        try:
+            row = [float(text) for text in fields]
+        except ValueError:
+            raise StressError(f"{path}, line {number}: not a row of numbers: {line.strip()}") from None
+        for index, value in enumerate(row):
+            if not math.isfinite(value):
+                raise StressError(f"{path}, line {number}: {header[index]} is {fields[index]} at {row[0]:.4g} s")
+        if time and row[0] < time[-1]:
+            raise StressError(f"{path}, line {number}: time runs backwards")
+        time.append(row[0])
+        for net, index in columns.items():
+            values[net].append(row[index])
+
+    if len(time) < 2:
+        raise StressError(f"waveform {path} holds fewer than two time points")
+    return Waveform(time, values)
+
+
+def check_finished(waveform, stop):
+    if waveform.time[-1] < stop * (1 - 1e-6):
+        raise StressError(f"the run ended at {waveform.time[-1] * 1e9:.4f} ns of {stop * 1e9:.4f} ns")
+
+
+def device_peaks(device, waveform, scenario=""):
+    peaks = []
+    for pair, (first, second) in PAIRS.items():
+        plus = waveform.voltage(getattr(device, first))
+        minus = waveform.voltage(getattr(device, second))
+        difference = [a - b for a, b in zip(plus, minus)]
+        if any(math.isnan(value) for value in difference):
+            raise StressError(f"{device.name}: {pair} is NaN")
+        high = max(range(len(difference)), key=difference.__getitem__)
+        low = min(range(len(difference)), key=difference.__getitem__)
+        peaks.append(Peak(device.name, device.model, pair, difference[high], waveform.time[high],
+                          difference[low], waveform.time[low], scenario))
+    return peaks
+
+
+def worst(peaks):
+    chosen = {}
+    for peak in peaks:
+        key = (peak.oxide, peak.pair_class)
+        if key not in chosen or peak.margin < chosen[key].margin:
+            chosen[key] = peak
+    return {key: chosen[key] for key in LIMITS if key in chosen}
+
+
+def figures(chosen):
+    lines = []
+    for (oxide, pair_class), peak in chosen.items():
+        lines.append((f"{oxide}_{pair_class}_margin", peak.margin))
+        lines.append((f"{oxide}_{pair_class}_peak", peak.magnitude))
+    return lines
+
+
+def devices_over(peaks):
+    return sorted({peak.device for peak in peaks if peak.margin < 0})
+
+
+def supply_levels(cell, scenario, environment, overrides):
+    levels = {}
+    for supply in cell.supplies:
+        text = environment.get(f"SIGNOFF_{supply}")
+        if not text:
+            raise StressError(f"SIGNOFF_{supply} is not set")
+        levels[supply] = spice_number(text)
+
+    if scenario.window is not None:
+        if not cell.window:
+            raise StressError("a static window run needs the cell's supply pair in the bench table")
+        upper, lower = cell.window
+        levels[upper] = levels[lower] + scenario.window
+
+    for supply, value in overrides.items():
+        if supply not in levels:
+            raise StressError(f"{supply} is not a supply of this cell ({', '.join(cell.supplies)})")
+        levels[supply] = value
+    return levels
+
+
+def toggles(start, state, scenario):
+    half = 0.5 / scenario.frequency
+    if scenario.edge >= half:
+        raise StressError(f"{scenario.frequency:.4g} Hz leaves no flat top between {scenario.edge:.4g} s edges")
+    points = []
+    time = start
+    for _ in range(2 * scenario.cycles):
+        points += [(time, state), (time + scenario.edge, 1 - state)]
+        state = 1 - state
+        time += half
+    return points, time, state
+
+
+def stimulus(scenario, levels):
+    held = {"low": 0, "high": 1}.get(scenario.held)
+    if held is None:
+        raise StressError(f"held must be low or high, not {scenario.held}")
+    period = 1 / scenario.frequency
+    flat = {supply: [(0.0, level)] for supply, level in levels.items()}
+
+    if scenario.kind == "toggle":
+        points, end, _ = toggles(period, 0, scenario)
+        return flat, [(0.0, 0)] + points, end + period
+
+    if scenario.kind == "static":
+        return flat, [(0.0, held)], scenario.settle
+
+    if scenario.kind == "power_up":
+        on = scenario.settle + scenario.ramp
+        supplies = {supply: [(0.0, 0.0), (scenario.settle, 0.0), (on, level)] for supply, level in levels.items()}
+        points, end, _ = toggles(on + scenario.settle, held, scenario)
+        return supplies, [(0.0, held)] + points, end + period
+
+    if scenario.kind == "power_down":
+        points, end, state = toggles(period, 0, scenario)
+        logic = [(0.0, 0)] + points
+        if state != held:
+            logic += [(end, state), (end + scenario.edge, held)]
+        off = end + scenario.settle
+        supplies = {supply: [(0.0, level), (off, level), (off + scenario.ramp, 0.0)]
+                    for supply, level in levels.items()}
+        return supplies, logic, off + scenario.ramp + scenario.settle
+
+    raise StressError(f"unknown scenario kind {scenario.kind}")
+
+
+def refined(points, step, follow=EDGE_FOLLOW):
+    result = [points[0]]
+    for (start, before), (end, after) in zip(points, points[1:]):
+        if before != after:
+            count = math.ceil((end - start) / step - 1e-9)
+            result += [(start + (end - start) * k / count, before + (after - before) * k / count)
+                       for k in range(1, count)]
+        elif result[-2:-1] and result[-2][1] != before:
+            time = start + step
+            while time < min(end, start + follow) - step / 2:
+                result.append((time, before))
+                time += step
+        result.append((end, after))
+    return result
+
+
+def source(name, node, points):
+    if len(points) == 1:
+        return [f"{name} {node} 0 DC {points[0][1]:.12g}"]
+    pairs = [f"{time:.12g} {value:.12g}" for time, value in points]
+    return wrapped(f"{name} {node} 0 PWL(", pairs) + ["+ )"]
+
+
+def vector(net, ports):
+    if net.lower() in ports:
+        return f"v({net.lower()})"
+    return f"v(xdut.{net.lower()})"
+
+
+def wrapped(prefix, words):
+    lines = [prefix]
+    for word in words:
+        if len(lines[-1]) + len(word) > 100:
+            lines.append("+")
+        lines[-1] += " " + word
+    return lines
+
+
+def write_deck(path, name, ports, devices, cell, scenario, levels, header, netlist, waveform):
+    roles = {cell.input, cell.output, cell.ground, *cell.supplies}
+    for port in ports:
+        if port not in roles:
+            raise StressError(f"port {port} of {name} has no role in the bench table")
+    for role in roles:
+        if role not in ports:
+            raise StressError(f"{name} has no port {role}, which the bench table drives")
+
+
+    # nodes to save
+    top = {port.lower() for port in ports}
+    nets = {net for device in devices for net in (device.drain, device.gate, device.source, device.bulk)}
+    vectors = {vector(net, top): net for net in sorted(nets, key=str.lower) if net.lower() not in GROUND_NETS}
+    supplies, logic, stop = stimulus(scenario, levels)
+    low, high = (level.lower() for level in cell.input_levels)
+
+    lines = [
+        f"* stress {name} {scenario.kind}",
+        f".include {Path(header).resolve()}",
+        f".include {Path(netlist).resolve()}",
+        f"XDUT {' '.join(port.lower() for port in ports)} {name}",
+        f"V{cell.ground} {cell.ground.lower()} 0 DC 0",
+    ]
+    for supply in cell.supplies:
+        lines += source(f"V{supply}", supply.lower(), supplies[supply])
+    lines += source("VLOGIC", "logic", refined(logic, scenario.edge / 4))
+    lines += [
+        f"B{cell.input} {cell.input.lower()} 0 V = v({low}) + v(logic) * (v({high}) - v({low}))",
+        f"CLOAD {cell.output.lower()} 0 {scenario.load:.6g}",
+        *wrapped(".save", vectors),
+        f".tran {scenario.max_step:.6g} {stop:.12g} 0 {scenario.max_step:.6g}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        "run",
+        *wrapped(f"wrdata {Path(waveform).name}", vectors),
+        ".endc",
+        ".end",
+    ]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return vectors, stop
+
+
+FAILURES = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|simulation interrupted",
+                      re.IGNORECASE | re.MULTILINE)
+
+
+def simulate(deck, log):
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        with open(log, "w") as output:
+            result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=Path(deck).parent,
+                                    stdout=output, stderr=subprocess.STDOUT, env=environment)
+    except FileNotFoundError:
+        raise StressError("ngspice is not on the PATH") from None
+    text = Path(log).read_text(errors="replace")
+    failure = FAILURES.search(text)
+    if result.returncode != 0 or failure:
+        reason = f"exit status {result.returncode}"
+        if failure:
+            start = text.rfind("\n", 0, failure.start()) + 1
+            end = text.find("\n", failure.end())
+            reason = text[start:end if end >= 0 else None].strip()
+        raise StressError(f"ngspice failed on {deck} ({reason}), see {log}")
+
+
+def run_scenario(name, title, ports, devices, cell, scenario, levels, header, netlist, directory):
+    directory = Path(directory)
+    deck = directory / f"stress_{title}.sp"
+    log = directory / f"stress_{title}.log"
+    waveform_path = directory / f"stress_{title}.txt"
+    if waveform_path.exists():
+        waveform_path.unlink()
+
+    vectors, stop = write_deck(deck, name, ports, devices, cell, scenario, levels, header, netlist, waveform_path)
+    simulate(deck, log)
+    waveform = read_waveform(waveform_path, vectors)
+    check_finished(waveform, stop)
+    peaks = [peak for device in devices for peak in device_peaks(device, waveform, title)]
+    return waveform, peaks
+
+
+def describe(peak):
+    return (f"{peak.device} ({peak.model}) {peak.pair[0]}-{peak.pair[1]} peak {peak.value:+.4f} V "
+            f"at {peak.time * 1e9:.4f} ns in {peak.scenario}, limit {peak.limit:.2f} V")
+
+
+def write_table(path, peaks):
+    with open(path, "w", newline="") as output:
+        table = csv.writer(output)
+        table.writerow(["scenario", "device", "model", "pair", "high_v", "high_ns", "low_v", "low_ns",
+                        "limit_v", "margin_v"])
+        for peak in peaks:
+            table.writerow([peak.scenario, peak.device, peak.model, peak.pair, f"{peak.high:.6f}",
+                            f"{peak.high_time * 1e9:.6f}", f"{peak.low:.6f}", f"{peak.low_time * 1e9:.6f}",
+                            f"{peak.limit:.2f}", f"{peak.margin:.6f}"])
+
+
+def stress(name, cell, titles, header, netlist, directory, environment, overrides=None, changes=None):
+    ports, devices = parse_netlist(netlist, name)
+    if not Path(header).is_file():
+        raise StressError(f"header {header} does not exist")
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+
+    peaks = []
+    for title in titles:
+        if title not in cell.scenarios:
+            raise StressError(f"{name} has no scenario {title} (known: {', '.join(cell.scenarios)})")
+        scenario = replace(cell.scenarios[title], **(changes or {}))
+        levels = supply_levels(cell, scenario, environment, overrides or {})
+        waveform, found = run_scenario(name, title, ports, devices, cell, scenario, levels, header, netlist, directory)
+        supplies = ", ".join(f"{supply} {level:.3f} V" for supply, level in levels.items())
+        print(f"{name} {title}: {len(devices)} MOS devices, {supplies}, load {scenario.load * 1e15:.1f} fF, "
+              f"{len(waveform.time)} time points to {waveform.time[-1] * 1e9:.3f} ns")
+        peaks += found
+
+    # worst of each class
+    write_table(directory / "stress_peaks.csv", peaks)
+    chosen = worst(peaks)
+    for oxide in ("lv", "hv"):
+        if not any(device.oxide == oxide for device in devices):
+            print(f"{name} has no {oxide} device")
+    for (oxide, pair_class), peak in chosen.items():
+        print(f"worst {oxide} {pair_class}: {describe(peak)}")
+    over = devices_over(peaks)
+    print(f"devices past a limit: {', '.join(over) if over else 'none'}")
+    return chosen, over
+
+
+def assignment(text):
+    supply, _, value = text.partition("=")
+    if not supply or not value:
+        raise argparse.ArgumentTypeError(f"'{text}' is not SUPPLY=VOLTS")
+    try:
+        return supply.upper(), spice_number(value)
+    except StressError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def quantity(text):
+    try:
+        return spice_number(text)
+    except StressError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m molt.char.stress",
+                                     description="Peak terminal voltages of every MOS device of a cell, "
+                                                 "against the device ratings.")
+    parser.add_argument("cell", help="cell name, a key of the bench table")
+    parser.add_argument("scenarios", nargs="+", metavar="scenario", help="scenario names of the cell, or all")
+    parser.add_argument("--load", type=quantity, help="load on the output in farads (10f, 0.3p)")
+    parser.add_argument("--frequency", type=quantity, help="input toggle frequency in hertz (500meg, 1g)")
+    parser.add_argument("--supply", type=assignment, action="append", default=[], metavar="SUPPLY=VOLTS",
+                        help="hold a supply at a fixed level in place of its corner value")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="default $SIGNOFF_NETLIST")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="default $SIGNOFF_HEADER")
+    parser.add_argument("--directory", default=os.environ.get("SIGNOFF_DIR"), help="default $SIGNOFF_DIR")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = arguments(argv)
+    try:
+        for value, what in ((options.netlist, "netlist"), (options.header, "header"), (options.directory, "directory")):
+            if not value:
+                raise StressError(f"no {what}: give --{what} or run under signoff")
+        if options.cell not in CELLS:
+            raise StressError(f"{options.cell} is not in the bench table (known: {', '.join(CELLS)})")
+        cell = CELLS[options.cell]
+        titles = list(cell.scenarios) if options.scenarios == ["all"] else options.scenarios
+        changes = {key: value for key, value in (("load", options.load), ("frequency", options.frequency))
+                   if value is not None}
+        chosen, over = stress(options.cell, cell, titles, options.header, options.netlist, options.directory,
+                              os.environ, dict(options.supply), changes)
+    except StressError as error:
+        print(f"stress: {error}", file=sys.stderr)
+        return 1
+
+    for figure, value in figures(chosen):
+        print(f"{figure} = {value:.4f}")
+    print(f"devices_over = {len(over)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

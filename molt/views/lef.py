@@ -1,0 +1,112 @@
+"""LEF abstracts written from a drawn cell: pins are the metal joined to each label, the rest is obstruction."""
+
+from ..layout.canvas import Box
+
+METALS = ["Metal1", "Metal2", "Metal3"]
+CUTS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
+
+
+def microns(value):
+    text = f"{value / 1000:.3f}".rstrip("0").rstrip(".")
+    return text if text not in ("-0", "") else "0"
+
+
+def touching(a, b):
+    return a.x1 <= b.x2 and b.x1 <= a.x2 and a.y1 <= b.y2 and b.y1 <= a.y2
+
+
+def metal_nets(canvas):
+    """{(layer, index): net} for every metal box joined to a pin, through touching metal and vias."""
+    boxes = [(layer, index, box) for layer in METALS for index, box in enumerate(canvas.boxes(layer))]
+    parent = list(range(len(boxes)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    def join(i, j):
+        parent[find(i)] = find(j)
+
+    by_layer = {layer: [(i, box) for i, (name, _, box) in enumerate(boxes) if name == layer] for layer in METALS}
+    for layer in METALS:
+        shapes = by_layer[layer]
+        for a in range(len(shapes)):
+            for b in range(a + 1, len(shapes)):
+                if touching(shapes[a][1], shapes[b][1]):
+                    join(shapes[a][0], shapes[b][0])
+    for cut, (below, above) in CUTS.items():
+        for box in canvas.boxes(cut):
+            lower = [i for i, shape in by_layer[below] if touching(shape, box)]
+            upper = [i for i, shape in by_layer[above] if touching(shape, box)]
+            for i in lower + upper:
+                join(i, (lower + upper)[0])
+
+    nets = {}
+    for pin in canvas.pins:
+        for i, (layer, _, box) in enumerate(boxes):
+            if layer == pin.layer and touching(box, pin.box) and box.x1 <= pin.box.cx <= box.x2 and box.y1 <= pin.box.cy <= box.y2:
+                root = find(i)
+                if nets.get(root, pin.net) != pin.net:
+                    raise ValueError(f"{canvas.name}: pins {nets[root]} and {pin.net} share metal")
+                nets[root] = pin.net
+    return {(layer, index): nets.get(find(i)) for i, (layer, index, _) in enumerate(boxes)}
+
+
+def lef(cell, canvas, site):
+    owner = metal_nets(canvas)
+    outline = canvas.boundary
+    lines = [
+        f"MACRO {cell.name}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {cell.name} 0 0 ;",
+        f"  SIZE {microns(outline.width)} BY {microns(outline.height)} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {site} ;",
+    ]
+    for port in cell.ports:
+        lines += [f"  PIN {port.name}", f"    DIRECTION {port.direction} ;", f"    USE {port.use} ;"]
+        if port.use in ("POWER", "GROUND"):
+            lines.append("    SHAPE ABUTMENT ;")
+        lines.append("    PORT")
+        found = False
+        for layer in METALS:
+            shapes = [box for index, box in enumerate(canvas.boxes(layer)) if owner[(layer, index)] == port.name]
+            if shapes:
+                found = True
+                lines.append(f"      LAYER {layer} ;")
+                lines += [f"        RECT {microns(b.x1)} {microns(b.y1)} {microns(b.x2)} {microns(b.y2)} ;" for b in shapes]
+        if not found:
+            raise ValueError(f"{cell.name}: port {port.name} has no metal")
+        lines += ["    END", f"  END {port.name}"]
+    lines.append("  OBS")
+    for layer in METALS:
+        shapes = [box for index, box in enumerate(canvas.boxes(layer)) if owner[(layer, index)] is None]
+        if shapes:
+            lines.append(f"    LAYER {layer} ;")
+            lines += [f"      RECT {microns(b.x1)} {microns(b.y1)} {microns(b.x2)} {microns(b.y2)} ;" for b in shapes]
+    lines += ["  END", f"END {cell.name}", ""]
+    return "\n".join(lines)
+
+
+def header():
+    return "VERSION 5.7 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
+
+
+def site_lef(frame, name):
+    return header() + "\n".join([
+        f"SITE {name}",
+        "  CLASS CORE ;",
+        "  SYMMETRY Y ;",
+        f"  SIZE {microns(frame.site_width)} BY {microns(frame.height)} ;",
+        f"END {name}",
+        "",
+        "END LIBRARY",
+        "",
+    ])
+
+
+def cell_lef(cell, canvas, site):
+    return header() + lef(cell, canvas, site) + "END LIBRARY\n"
