@@ -1,0 +1,4 @@
+VERSION 5.7 ;
+MACRO sg13g2_inv_1
+  SIZE 1.44 BY 3.78 ;
+END sg13g2_inv_1

@@ -1,0 +1,31 @@
+# MOLT
+
+MOLT generates level-shifter standard cells for IHP SG13G2 from a topology name and its sizing parameters. Each cell is drawn from one topology description, which also yields its CDL netlist, its LEF abstract and its Verilog model. The cells are double-height (7.56 um, site `DoubleSite`) and sit in the kit's 3.78 um rows next to the cells of `sg13g2_stdcell`.
+
+## Cells
+
+| cell | function | input swing | output swing | state |
+|---|---|---|---|---|
+| MOLT_LSHV_X1 | Y = A | VSS..VDD | VSS..VDDIO | drawn |
+| MOLT_TAPH | high-well tap, VDDH decoupling | | | drawn |
+
+The cells that are planned and not yet built are listed in `signoff/pending`.
+
+## Use
+
+Two commands do all the set-up on a fresh machine and then the work. Each creates `.venv` and installs the package with its Python imports (gdstk, klayout, numpy and pytest, all from PyPI) on first use.
+
+| command | what it does |
+|---|---|
+| `make` | draws every cell and writes `build/gds/CELL.gds`, `build/cdl`, `build/lef` (with `molt_site.lef`) and `build/verilog` |
+| `make test` | runs the tests |
+
+`make views` copies the rebuilt LEF, CDL and Verilog views over the committed ones in `lef/`, `cdl/` and `verilog/`. A single topology can be built at a drive strength with `.venv/bin/python -m molt build --topology lshv --drive 1`. An unknown topology or a drive that the topology cannot build is refused with a message, and nothing is written.
+
+The rule table `molt/rules/sg13g2.toml` is generated from the kit by `python -m molt.rules.generate` and is committed with its generator.
+
+## Tools
+
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout, Magic, Netgen and OpenROAD on the path, and the sign-off command `signoff`. `signoff run signoff/molt.toml` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+
+`.ci/run` installs what the project uses, runs `make test`, builds the cells, runs the whole sign-off and prints the pending list.
