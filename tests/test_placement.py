@@ -61,7 +61,7 @@ class Placement:
         return (f"{instance.name} ({instance.master}, {instance.orient}) at "
                 f"({self.microns(instance.x)}, {self.microns(instance.y)}) um")
 
-    def spans(self, spans):
+    def describe_spans(self, spans):
         return ", ".join(f"{self.microns(low)}..{self.microns(high)}" for low, high in spans)
 
 
@@ -88,7 +88,7 @@ def record(placement, kind, values):
         placement.bars[name] = []
     elif kind == "bar":
         master, pin, *box = values
-        left, low, right, high = map(int, box)
+        _, low, _, high = map(int, box)
         placement.bars[known(placement.masters, master, "master")].append((pin, low, high))
     elif kind == "inst":
         name, master, x, y, orient = values
@@ -104,13 +104,13 @@ def read_placement(path):
     ended = False
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
-        garbled = PlacementError(f"{path.name} line {number} is garbled: {line!r}")
+        garbled = f"{path.name} line {number} is garbled: {line!r}"
         if ended or not fields or FIELDS.get(fields[0]) != len(fields):
-            raise garbled
+            raise PlacementError(garbled)
         try:
             record(placement, fields[0], fields[1:])
         except ValueError:
-            raise garbled from None
+            raise PlacementError(garbled) from None
         ended = fields[0] == "end"
 
     if not ended:
@@ -118,7 +118,7 @@ def read_placement(path):
     if not placement.dbu:
         raise PlacementError(f"{path.name} gives no database units")
     if KIT_SITE not in placement.sites:
-        raise PlacementError(f"{path.name} has no {KIT_SITE} row")
+        raise PlacementError(f"{path.name} declares no {KIT_SITE} site")
     return placement
 
 
@@ -179,9 +179,10 @@ def check_molt_placement(placement):
         for pin, spans in heights.items():
             reference, expected = first.setdefault(pin, (instance, spans))
             if spans != expected:
-                raise PlacementError(f"{pin} bars of {placement.describe(instance)} lie at {placement.spans(spans)} um "
-                                     f"above its bottom edge, those of {placement.describe(reference)} "
-                                     f"at {placement.spans(expected)} um")
+                raise PlacementError(f"{pin} bars of {placement.describe(instance)} lie at "
+                                     f"{placement.describe_spans(spans)} um above its bottom edge, "
+                                     f"those of {placement.describe(reference)} at "
+                                     f"{placement.describe_spans(expected)} um")
         orientations[instance.master, instance.orient] += 1
 
     # Without both orientations of a master the bar comparison proves nothing.
@@ -219,9 +220,11 @@ def test_legal_case():
     ("placement_off_row.txt", "shift_1 .* no CoreSite row starting at y = 7.561 um"),
     ("placement_past_row_end.txt", "tap_0 .* no CoreSite row starting at y = 0.000 um under its whole width"),
     ("placement_same_rows.txt", "rows ROW_2 and ROW_3 are both MX"),
-    ("placement_bars_r0_first.txt", "VDDIO bars of shift_1 \\(MOLT_LSHV_X1, MX\\) .* lie at 2.879..3.319, 4.240..4.680"),
-    ("placement_bars_mx_first.txt", "VDDIO bars of shift_0 \\(MOLT_LSHV_X1, R0\\) .* lie at 2.880..3.320, 4.241..4.681"),
-    ("placement_bars_between_masters.txt", "VDDIO bars of tap_0 \\(MOLT_TAPH, MY\\) .* lie at 2.400..2.840, 4.720..5.160"),
+    ("placement_row_turned.txt", "row ROW_1 is oriented R180"),
+    ("placement_single_height.txt", "MOLT_LSHV_X1 is 3.780 um tall, not two CoreSite rows"),
+    ("placement_bars_r0_first.txt", "of shift_1 \\(MOLT_LSHV_X1, MX\\) .* lie at 2.879..3.319, 4.240..4.680"),
+    ("placement_bars_mx_first.txt", "of shift_0 \\(MOLT_LSHV_X1, R0\\) .* lie at 2.880..3.320, 4.241..4.681"),
+    ("placement_bars_between_masters.txt", "of tap_0 \\(MOLT_TAPH, MY\\) .* lie at 2.400..2.840, 4.720..5.160"),
     ("placement_no_bars.txt", "MOLT_LSHV_X1 has no Metal3 supply bar"),
     ("placement_upright_only.txt", "MOLT_LSHV_X1 was placed only as R0"),
     ("placement_flipped_only.txt", "MOLT_TAPH was placed only as MX, R180"),
@@ -241,6 +244,8 @@ def test_placement_failures(case, message):
     ("placement_truncated.txt", "has no end line"),
     ("placement_after_end.txt", "line 24 is garbled"),
     ("placement_unknown_master.txt", "master MOLT_LSCI_X1 is used before it is declared"),
+    ("placement_no_units.txt", "gives no database units"),
+    ("placement_no_kit_site.txt", "declares no CoreSite site"),
 ])
 def test_unreadable_placements(case, message):
     with pytest.raises(PlacementError, match=message):
