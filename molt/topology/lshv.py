@@ -10,10 +10,10 @@ DRIVES = {
     1: {
         "input_n": (740, 130, 1),
         "input_p": (1120, 130, 1),
-        "pull": (1400, 600, 1),
-        "latch": (300, 500, 1),
+        "pull": (3920, 600, 2),
+        "latch": (300, 650, 1),
         "output_n": (1000, 600, 1),
-        "output_p": (900, 500, 1),
+        "output_p": (900, 650, 1),
     },
 }
 
@@ -48,28 +48,29 @@ def cell(drive):
 def draw(cell, rules):
     from ..layout.canvas import Box, Canvas, LayoutError
     from ..layout.devices import activ_length, gate_reach, geometry, mos, strap_reach, tie, via, wire as metal_path
-
-    def metal2(canvas, points, width):
-        return metal_path(canvas, "Metal2", points, width)
     from ..layout.frame import draw_frame, frame
+
+    def metal2(points):
+        return metal_path(canvas, "Metal2", points, wire)
 
     n = rules.nm
     fr = frame(rules)
     canvas = Canvas(rules, cell.name)
     part = {device.name: device for device in cell.devices}
-    for name in ("MN_PULL", "MN_PULL_B", "MN_OUT", "MP_OUT", "MP_LATCH", "MP_LATCH_B"):
+    for name in ("MN_IN", "MP_IN", "MN_OUT", "MP_OUT", "MP_LATCH", "MP_LATCH_B"):
         if part[name].fingers != 1:
             raise LayoutError(f"{cell.name}: the layout draws {name} as one finger")
     cut = n("Cnt.a")
-    end, inner = geometry(rules, "hv")
+    _, inner = geometry(rules, "hv")
     tie_reach = rules.reach_nm("Activ.drawing")[3]
     tie_implant = tie_reach + n("pSD.c1")
     rail_half = fr.rail_width // 2
     strip_drop = n("Cnt.c") - n("M1.c1")
     pad_reach = gate_reach(rules)
     wire = n("Mn.a")
+    via_reach = n("V1.a") // 2 + n("Vn.c1")
 
-    # input inverter
+    # input inverter in the kit's edge profile
     mn_in, mp_in = part["MN_IN"], part["MP_IN"]
     x_in = n("NW.c")
     y_n = tie_implant + n("pSD.j")
@@ -92,21 +93,24 @@ def draw(cell, rules):
     canvas.pin("A", "Metal1", a_pad)
     row_well = canvas.rect("NWell", fr.row_well(n_in.activ.x2 + n("NW.c"), y_p - n("NW.c"), fr.middle + tie_reach + n("NW.e")))
     canvas.rect("pSD", fr.row_implant(p_in.implant.x2))
-
-    vss_strip = n_in.sd[0]
-    canvas.rect("Metal1", Box(vss_strip.x1, -rail_half, vss_strip.x2, vss_strip.y2))
-    vdd_strip = p_in.sd[0]
-    canvas.rect("Metal1", Box(vdd_strip.x1, vdd_strip.y1, vdd_strip.x2, fr.middle))
+    canvas.rect("Metal1", Box(n_in.sd[0].x1, -rail_half, n_in.sd[0].x2, n_in.sd[0].y2))
+    canvas.rect("Metal1", Box(p_in.sd[0].x1, p_in.sd[0].y1, p_in.sd[0].x2, fr.middle))
     a_b_bar = canvas.rect("Metal1", Box(n_in.sd[1].x1, n_in.sd[1].y1, n_in.sd[1].x2, p_in.sd[1].y2))
 
-    # thick-oxide pull-downs and output nMOS
+    # pull-downs in one diffusion, sources outside: VSS | MN_PULL_B | latch_b | MN_PULL_B | VSS | MN_PULL | latch | MN_PULL | VSS
     pull, pull_b, out_n = part["MN_PULL"], part["MN_PULL_B"], part["MN_OUT"]
+    if pull.fingers != 2 or pull_b.fingers != 2 or pull.finger_width != pull_b.finger_width or pull.length != pull_b.length:
+        raise LayoutError(f"{cell.name}: the layout draws the pull-downs as matching pairs of fingers")
+    finger = pull.finger_width
     lv_gate = n_in.gates[0]
     x_h = max(row_well.x2 + n("NW.d1"), n_in.activ.x2 + n("TGO.b") + n("TGO.a"), lv_gate.x2 + n("TGO.d") + n("TGO.a"))
     y_h = max(rail_half + n("M1.b") + pad_reach, tie_reach + n("TGO.b") + n("TGO.c"), tie_implant + n("pSD.j1"))
-    n_pull = mos(canvas, "MN_PULL", "nmos", "hv", pull.width, pull.length, 1, x_h, y_h, gate_side="bottom")
-    x_pull_b = x_h + pull.length + inner
-    n_pull_b = mos(canvas, "MN_PULL_B", "nmos", "hv", pull_b.width, pull_b.length, 1, x_pull_b, y_h, gate_side="top", contacted=[1])
+    if y_h + finger + pad_reach > fr.middle - rail_half - n("M1.b"):
+        raise LayoutError(f"{cell.name}: a pull-down finger of {finger} nm is taller than the half row")
+    n_pull_b = mos(canvas, "MN_PULL_B", "nmos", "hv", finger, pull_b.length, 2, x_h, y_h, gate_side="bottom")
+    n_pull = mos(canvas, "MN_PULL", "nmos", "hv", finger, pull.length, 2, x_h + 2 * (pull_b.length + inner), y_h,
+                 gate_side="top", contacted=[1, 2])
+    n_out = mos(canvas, "MN_OUT", "nmos", "hv", out_n.width, out_n.length, 1, n_pull.activ.x2 + n("Act.b"), y_h, gate_side="bottom")
 
     # island: the latch pair above MP_OUT, whose gate runs on into MP_LATCH
     latch, latch_b, out_p = part["MP_LATCH"], part["MP_LATCH_B"], part["MP_OUT"]
@@ -125,82 +129,81 @@ def draw(cell, rules):
     shared = p_out.gates[0]
     canvas.rect("GatPoly", Box(shared.x1, p_out.activ.y2, shared.x2, p_latch.activ.y1))
 
-    y_column = p_out.columns[1]
-    x_out_n = y_column + n("Cnt.c") + cut // 2 - activ_length(rules, "hv", out_n.length, 1)
-    if x_out_n < n_pull_b.activ.x2 + n("Act.b"):
-        raise LayoutError(f"{cell.name}: MN_OUT does not fit beside the pull-downs")
-    n_out = mos(canvas, "MN_OUT", "nmos", "hv", out_n.width, out_n.length, 1, x_out_n, y_h, gate_side="bottom")
-
-    # island tie and wells
+    # island tie, wells and oxide
     tap_x = p_latch.activ.x2 + max(n("Act.b"), n("pSD.c") + n("pSD.d1"))
     tap = Box(tap_x, p_out.activ.y1, tap_x + cut + 2 * n("Cnt.c"), p_latch.activ.y2)
     tie(canvas, "n", tap)
     island = Box(x_pair - n("NW.c1"), y_out_p - n("NW.c1"), tap.x2 + n("NW.e1"), island_top)
     width_sites = -(-(island.x2 + fr.high_well_side) // fr.site_width)
     width = fr.width(width_sites)
+    if n_out.activ.x2 + n("NW.d1") + fr.high_well_side - fr.high_well_to_row_well > width:
+        raise LayoutError(f"{cell.name}: MN_OUT reaches too near the cell's right edge")
     canvas.rect("NWell", island)
     oxide = tap.grown(n("TGO.a"))
     for device in (n_pull, n_pull_b, n_out, p_out, p_latch, p_latch_b):
         oxide = oxide.union(device.oxide_box)
     canvas.rect("ThickGateOx", oxide)
 
-    # frame
     draw_frame(canvas, fr, width_sites, vdd_ties=[(0, row_well.x2 - n("NW.e"))], supplies=("VDDIO",))
 
-    # VSS and VDDIO sources
-    for strip in (n_pull.sd[1], n_out.sd[0]):
+    # VSS sources
+    for strip in (n_pull_b.sd[0], n_pull_b.sd[2], n_pull.sd[2], n_out.sd[0]):
         canvas.rect("Metal1", Box(strip.x1, -rail_half, strip.x2, strip.y2))
+
+    # VDDIO sources, tie and both bars
     vddio = p_out.sd[0]
     canvas.rect("Metal1", Box(vddio.x1, vddio.y1, vddio.x2, p_latch_b.sd[1].y2))
     low_bar, high_bar = fr.vddio_bars(width)
     for x in (vddio.cx, tap.cx):
         via(canvas, 1, x, high_bar.cy, lower=True, area=True)
         via(canvas, 2, x, high_bar.cy, lower=False, upper=False)
-    canvas.rect("Metal2", Box(tap.cx - wire // 2, low_bar.cy, tap.cx + wire // 2, high_bar.cy))
-    via(canvas, 2, tap.cx, low_bar.cy, lower=True, upper=False)
+    link = n_pull_b.sd[0].cx
+    via(canvas, 2, link, low_bar.cy, upper=False)
+    via(canvas, 2, link, high_bar.cy, upper=False)
+    metal2([(link, low_bar.cy), (link, high_bar.cy)])
 
-    # a_b to MN_PULL
+    # a_b to MN_PULL, under the VDD rail
     pad = n_pull.pads[0]
-    canvas.rect("Metal1", Box(a_b_bar.x1, pad.y1, pad.x2, pad.y2))
+    canvas.rect("Metal1", Box(a_b_bar.x1, pad.y1, pad.x2, pad.y1 + n("M1.a")))
+    canvas.rect("Metal1", Box(a_b_bar.x1, a_b_bar.y2 - n("M1.a"), a_b_bar.x2, pad.y1 + n("M1.a")))
 
     # A to MN_PULL_B
     pad = n_pull_b.pads[0]
     via(canvas, 1, a_x, a_y, lower=False, upper=True)
-    metal2(canvas, [(a_x, a_y), (pad.cx, a_y), (pad.cx, pad.cy)], wire)
+    metal2([(a_x, a_y), (pad.cx, a_y), (pad.cx, pad.cy)])
     via(canvas, 1, pad.cx, pad.cy, lower=False, upper=True)
 
-    # latch
-    via_reach = n("V1.a") // 2 + n("Vn.c1")
-    strip = n_pull.sd[0]
-    bottom = strip.y2 - via_reach
-    via(canvas, 1, strip.cx, bottom, lower=True, upper=True)
-    latch_gate_b = p_latch.pads[0]
-    top_y = latch_gate_b.y2 + n("M1.b") + n("V1.a") // 2 + n("V1.c1")
+    jog = fr.middle - rail_half - n("Mn.b")
+
+    # latch: up beside the VDDIO column to MP_LATCH_B's gate, over the pair to its drain
+    strip = n_pull.sd[1]
+    low = strip.y2 - via_reach
+    via(canvas, 1, strip.cx, low, lower=True, upper=True)
+    gate_b = p_latch_b.pads[0]
+    gate_a = p_latch.pads[0]
+    top_y = gate_a.y2 + n("M1.b") + n("V1.a") // 2 + n("V1.c1")
     drain = p_latch.sd[1]
     canvas.rect("Metal1", Box(drain.x1, drain.y1, drain.x2, top_y))
     via(canvas, 1, drain.cx, top_y, lower=True, upper=True)
-    target = p_latch_b.pads[0]
-    metal2(canvas, [(strip.cx, bottom), (strip.cx, top_y), (drain.cx, top_y)], wire)
-    metal2(canvas, [(target.cx, top_y), (target.cx, target.cy)], wire)
-    via(canvas, 1, target.cx, target.cy, lower=False, upper=True)
+    metal2([(strip.cx, low), (strip.cx, jog), (gate_b.cx, jog), (gate_b.cx, top_y), (drain.cx, top_y)])
+    via(canvas, 1, gate_b.cx, gate_b.cy, lower=False, upper=True)
 
-    # latch_b
+    # latch_b: MP_LATCH_B's drain down to MN_PULL_B's drain and MN_OUT's gate, up over the pair to MP_LATCH's gate
     drain_b = p_latch_b.sd[0]
     low_y = y_out_p + strip_drop + via_reach
-    canvas.rect("Metal1", Box(drain_b.x1, low_y - via_reach, drain_b.x2, latch_gate_b.y2))
-    canvas.rect("Metal1", Box(drain_b.x1, latch_gate_b.y1, latch_gate_b.x2, latch_gate_b.y2))
+    canvas.rect("Metal1", Box(drain_b.x1, low_y - via_reach, drain_b.x2, gate_a.y2))
+    canvas.rect("Metal1", Box(drain_b.x1, gate_a.y1, gate_a.x2, gate_a.y2))
     via(canvas, 1, drain_b.cx, low_y, lower=True, upper=True)
     strip = n_pull_b.sd[1]
     via(canvas, 1, strip.cx, strip.cy, lower=True, upper=True)
     out_pad = n_out.pads[0]
-    jog = fr.middle - rail_half - n("Mn.b")
-    metal2(canvas, [(drain_b.cx, low_y), (drain_b.cx, jog), (strip.cx, jog), (strip.cx, out_pad.cy), (out_pad.cx, out_pad.cy)], wire)
+    metal2([(drain_b.cx, low_y), (drain_b.cx, jog), (strip.cx, jog), (strip.cx, out_pad.cy), (out_pad.cx, out_pad.cy)])
     via(canvas, 1, out_pad.cx, out_pad.cy, lower=False, upper=True)
 
     # Y
     drain_n, drain_p = n_out.sd[1], p_out.sd[1]
     via(canvas, 1, drain_n.cx, drain_n.cy, lower=True, upper=True)
     via(canvas, 1, drain_p.cx, drain_p.cy, lower=True, upper=True)
-    metal2(canvas, [(drain_n.cx, drain_n.cy), (drain_p.cx, drain_p.cy)], wire)
+    metal2([(drain_n.cx, drain_n.cy), (drain_n.cx, jog), (drain_p.cx, jog), (drain_p.cx, drain_p.cy)])
     canvas.pin("Y", "Metal1", drain_n, direction="OUTPUT")
     return canvas
