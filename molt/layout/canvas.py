@@ -23,6 +23,9 @@ LAYER_ALIASES = {
 }
 
 
+NM_PER_UM = 1000
+
+
 class LayoutError(ValueError):
     pass
 
@@ -121,17 +124,17 @@ class Canvas:
         for name, boxes in self.shapes.items():
             number, kind = self.rules.layer(name)
             for box in boxes:
-                cell.add(gdstk.rectangle((box.x1 / 1000, box.y1 / 1000), (box.x2 / 1000, box.y2 / 1000), layer=number, datatype=kind))
+                cell.add(gdstk.rectangle((box.x1 / NM_PER_UM, box.y1 / NM_PER_UM), (box.x2 / NM_PER_UM, box.y2 / NM_PER_UM), layer=number, datatype=kind))
         for pin in self.pins:
             number, kind = self.rules.layer(f"{pin.layer}.pin")
             text_number, text_kind = self.rules.layer(f"{pin.layer}.text")
             box = pin.box
-            cell.add(gdstk.rectangle((box.x1 / 1000, box.y1 / 1000), (box.x2 / 1000, box.y2 / 1000), layer=number, datatype=kind))
-            cell.add(gdstk.Label(pin.net, (box.cx / 1000, box.cy / 1000), layer=text_number, texttype=text_kind))
+            cell.add(gdstk.rectangle((box.x1 / NM_PER_UM, box.y1 / NM_PER_UM), (box.x2 / NM_PER_UM, box.y2 / NM_PER_UM), layer=number, datatype=kind))
+            cell.add(gdstk.Label(pin.net, (box.cx / NM_PER_UM, box.cy / NM_PER_UM), layer=text_number, texttype=text_kind))
         if self.boundary is not None:
             number, kind = self.rules.layer("prBoundary.boundary")
             box = self.boundary
-            cell.add(gdstk.rectangle((box.x1 / 1000, box.y1 / 1000), (box.x2 / 1000, box.y2 / 1000), layer=number, datatype=kind))
+            cell.add(gdstk.rectangle((box.x1 / NM_PER_UM, box.y1 / NM_PER_UM), (box.x2 / NM_PER_UM, box.y2 / NM_PER_UM), layer=number, datatype=kind))
         return cell
 
     def write(self, path):

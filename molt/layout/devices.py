@@ -167,7 +167,7 @@ def gate_pad(rules, cut, side):
     """Metal1 over a gate contact: flush on the side toward the Activ, lengthened away from it to the least area."""
     end, flush = rules.nm("M1.c1"), rules.nm("M1.c")
     width = cut.width + 2 * end
-    height = rules.snap_up(max(cut.height + flush + end, -(-round(rules.um("M1.d") * 1e6) // width)))
+    height = rules.snap_up(max(cut.height + flush + end, -(-rules.nm2("M1.d") // width)))
     if side == "top":
         return Box(cut.x1 - end, cut.y1 - flush, cut.x2 + end, cut.y1 - flush + height)
     return Box(cut.x1 - end, cut.y2 + flush - height, cut.x2 + end, cut.y2 + flush)
@@ -175,7 +175,7 @@ def gate_pad(rules, cut, side):
 
 def stretched(rules, box, area_rule, along):
     """Lengthen box about its centre along x or y until it meets the least area."""
-    least = rules.um(area_rule) * 1e6
+    least = rules.nm2(area_rule)
     if box.width * box.height >= least:
         return box
     grid = rules.grid

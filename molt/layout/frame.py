@@ -8,7 +8,7 @@ the rule table records, and MOLT cells of the other high supply.
 
 from dataclasses import dataclass
 
-from .canvas import Box, LayoutError
+from .canvas import NM_PER_UM, Box, LayoutError
 from .devices import tie
 
 SITE_NAME = "DoubleSite"
@@ -110,7 +110,7 @@ def frame(rules):
         bar_space=rules.nm("Mn.e"),
         row_well_bottom=rules.frame_nm("nwell_bottom_highest"),
         row_well_reach=rules.frame_nm("nwell_reach_least"),
-        implant_band=tuple(round(value * 1000) for value in rules.frame["implant_band"]),
+        implant_band=tuple(round(value * NM_PER_UM) for value in rules.frame["implant_band"]),
         implant_reach=rules.frame_nm("implant_reach_least"),
     )
 

@@ -32,6 +32,10 @@ class Rules:
     def nm(self, name):
         return round(self.um(name) * 1000)
 
+    def nm2(self, name):
+        """An area rule in square nanometres."""
+        return round(self.um(name) * 1000 ** 2)
+
     def layer(self, name):
         if name not in self.layers:
             raise RuleError(f"no layer {name} in the {self.kit} layer map")

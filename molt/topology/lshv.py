@@ -88,7 +88,7 @@ def draw(cell, rules):
     a_poly = a_cut.grown(n("Cnt.d"))
     canvas.rect("GatPoly", Box(a_poly.x1, a_poly.y1, gate.x2, a_poly.y2))
     a_pad = a_cut.grown(n("M1.c1"))
-    stretch = rules.snap_up(-(-round(rules.um("M1.d") * 1e6) // a_pad.height)) - a_pad.width
+    stretch = rules.snap_up(-(-rules.nm2("M1.d") // a_pad.height)) - a_pad.width
     a_pad = Box(a_pad.x1 - stretch // 2, a_pad.y1, a_pad.x2 + stretch - stretch // 2, a_pad.y2)
     canvas.pin("A", "Metal1", a_pad)
     row_well = canvas.rect("NWell", fr.row_well(n_in.activ.x2 + n("NW.c"), y_p - n("NW.c"), fr.middle + tie_reach + n("NW.e")))
