@@ -25,8 +25,10 @@ Findings of the plan's review
      - high
      - The window VDDH minus VDD between -0.3 V and 1.32 V, VDD on whenever VDDH is on.
        The stress bench runs tracking ramps and both window edges.
-     - Open. The stress bench has the ramp and window scenarios for MOLT_LSCI_X1, which is
-       not drawn yet (``plan:row:stress_margin``).
+     - The rows ``lsci_stress_ramps_*`` and ``lsci_stress_static_*`` of MOLT_LSCI_X1 in
+       ``signoff/molt.toml``. At slow, -40 C both miss (1.83 V and 1.69 V drain-source),
+       because a power-up with A low may leave the latch in its wrong state. Listed in
+       ``signoff/pending``.
    * - 2
      - The thick-oxide rating equals the typical VDDIO, so a conventional latch overshoots
        it on every edge.
@@ -39,7 +41,9 @@ Findings of the plan's review
      - LSCI switches only through Cup.
      - high
      - Weak ML4 and MR4 and a static switching row with Cup removed.
-     - Open (``plan:row:static_switching``).
+     - The rows ``lsci_static_*``, which remove Cup from the extracted netlist and drive A
+       with 2.5 ns edges at typ, slow, sf and fs and -40 to 125 C. The least margin to I2's
+       threshold is 0.476 V.
    * - 4
      - Stacked double-height cells put two high-NWell islands 0.78 um apart, and a drawn
        nBuLay 2.04 um from a side edge is 1.80 um from a kit NWell.
@@ -53,7 +57,8 @@ Findings of the plan's review
      - The dV agreement bench stepped in_b in 10 ps, so ML4 recharged nL3 during the step.
      - high
      - The agreement row uses a 0.1 ps step, the margin row I1's own edge.
-     - Open (``plan:row:dv_agreement``, ``plan:row:dv_margin``).
+     - The rows ``lsci_dv_agreement`` (6.2% at worst, limit 10%) and
+       ``lsci_dv_margin_fall`` and ``lsci_dv_margin_rise`` (0.054 V at worst).
    * - 6
      - signoff chooses kit neighbours for CoreSite only, so a DoubleSite library would never
        meet a kit cell.
@@ -77,7 +82,8 @@ Findings of the plan's review
      - Deleting Cup makes VDD / (1 + Cpar / Cup) divide by zero.
      - medium
      - dV is computed as VDD x Cup / (Cup + Cpar).
-     - Open (``plan:fault:cup_deleted``).
+     - The fault ``cup_deleted``, which draws Cup without fingers and fails
+       ``lsci_dv_margin_rise``, and the bench test that gives 0 V for Cup = 0.
    * - 10
      - About 1,800 ngspice runs for the full library take 15 to 54 minutes on two cores.
      - medium
@@ -88,13 +94,15 @@ Findings of the plan's review
        a pnp.
      - low
      - pMOS diffusion stays off the ring of the isolated PWell.
-     - Open, with the isolated PWell of MOLT_LSCI_X1.
+     - The isolated PWell of MOLT_LSCI_X1, whose lvs and pex pass with every device in
+       its place.
    * - 12
      - Raising VDD may push both devices of I1 past the limit together.
      - low
      - The VDD-raised fault is written down as unreachable, with the crossing voltages, if
        no single device can be isolated.
-     - Open (``plan:fault:vdd_raised``).
+     - The fault ``vdd_raised``. VDD raised by 195 mV puts MR1 alone past its limit at typ,
+       -40 C, and its companion row at 185 mV passes. The devices of I1 cross later.
 
 Cases raised since
 ------------------
@@ -120,8 +128,9 @@ Cases raised since
      - high
      - The switching rows of LSHV also run at the kit's sf and fs corners at the slow
        supplies and all three temperatures.
-     - The corners ``slow_sf`` and ``slow_fs`` in ``signoff/molt.toml``. The same rows for
-       LSCI, ISO and LSDN are open (``plan:row:skewed_corners``).
+     - The corners ``slow_sf`` and ``slow_fs`` in ``signoff/molt.toml``, where the
+       switching and static rows of LSHV and LSCI run. The same rows for ISO and LSDN are
+       open (``plan:row:skewed_corners``).
    * - C
      - The block flow may buffer a VDDH or VDDIO net with a kit buffer, which reads both
        levels as 1 and overstresses its gate, and DRC and LVS still pass.
@@ -135,10 +144,13 @@ Cases raised since
      - high
      - The stress runs cover the smallest and largest Liberty loads and a toggle slow enough
        for Y to settle.
-     - Open (``plan:row:largest_load``).
+     - The row ``lsci_stress_toggle_ds``, with 1 fF, 10 fF and 0.3 pF and a 20 MHz toggle
+       with 2.5 ns edges. It misses by 0.023 V at typ, -40 C in the slow toggle and is
+       listed in ``signoff/pending``.
    * - E
      - The window allows VDDH minus VDD of 1.32 V in operation, but toggling stress is run
        only at 1.20 V and 1.08 V.
      - high
      - The toggle runs also bind at VDDH minus VDD of 1.32 V.
-     - Open (``plan:row:window_toggle``).
+     - The rows ``lsci_stress_window_*``. The drain-source row misses by up to 0.082 V and
+       is listed in ``signoff/pending``.

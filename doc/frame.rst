@@ -48,6 +48,9 @@ Cell widths
    * - MOLT_TAPH
      - 14
      - 6.72
+   * - MOLT_LSCI_X1
+     - 88
+     - 42.24
 
 High NWell
 ----------
@@ -157,3 +160,12 @@ those of the committed LEF abstracts.
      - VDDH, VDDIO
      - Metal2, Metal3
      - Metal2 straps over the full height
+   * - MOLT_LSCI_X1
+     - A
+     - Metal1
+     - a pad between the nMOS and pMOS rows of the input stage, on the poly that joins the
+       gates of MN_I1, ML1, MP_I1 and MLP
+   * - MOLT_LSCI_X1
+     - Y
+     - Metal1, Metal2
+     - drain strip of MP_I2, joined on Metal2 to the drain of MN_I2

@@ -32,7 +32,6 @@ MACRO MOLT_LSHV_X1
         RECT 5.98 4.31 6.14 4.91 ;
         RECT 7.505 1.265 7.715 1.555 ;
         RECT 5.955 4.465 6.165 4.755 ;
-        RECT 7.53 0.94 7.69 1.88 ;
       LAYER Metal2 ;
         RECT 7.51 1.265 7.71 1.555 ;
         RECT 5.96 4.465 6.16 4.755 ;

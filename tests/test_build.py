@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from molt import __main__ as cli
@@ -34,3 +36,15 @@ def test_topology_builds_every_view(tmp_path):
     assert cli.main(["build", "--topology", "lshv", "--out", str(tmp_path)]) == 0
     names = {str(path) for path in written(tmp_path)}
     assert {"gds/MOLT_LSHV_X1.gds", "cdl/MOLT_LSHV_X1.cdl", "lef/MOLT_LSHV_X1.lef", "verilog/MOLT_LSHV_X1.v", "lef/molt_site.lef"} <= names
+
+
+def test_committed_abstracts_list_each_shape_once():
+    for path in sorted((Path(__file__).parent.parent / "lef").glob("MOLT_*.lef")):
+        seen = set()
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if words[:1] in (["PIN"], ["OBS"], ["LAYER"]):
+                seen = set()
+            elif words[:1] == ["RECT"]:
+                assert line not in seen, f"{path.name}: {line.strip()} twice in one layer"
+                seen.add(line)

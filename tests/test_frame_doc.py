@@ -57,7 +57,7 @@ def test_doc_numbers_match_the_frame():
     assert value(text, "P+ substrate tie") == [um(fr.buried_to_p)]
 
 
-@pytest.mark.parametrize("cell", ["MOLT_LSHV_X1", "MOLT_TAPH"])
+@pytest.mark.parametrize("cell", ["MOLT_LSHV_X1", "MOLT_TAPH", "MOLT_LSCI_X1"])
 def test_doc_widths_match_the_abstracts(cell):
     text = DOC.read_text()
     size = re.search(r"SIZE ([\d.]+) BY ([\d.]+)", (LEF / f"{cell}.lef").read_text())

@@ -3,7 +3,8 @@ from pathlib import Path
 import pytest
 
 from molt.char.stress import (CELLS, OXIDES, Cell, Device, Peak, Scenario, StressError, Waveform, check_finished,
-                              device_peaks, devices_over, main, parse_netlist, read_waveform, refined, stimulus, worst)
+                              device_peaks, devices_over, main, parse_netlist, read_waveform, refined, rest_state, stimulus,
+                              supply_levels, worst)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -187,3 +188,61 @@ def test_divider_peaks_by_hand(tmp_path, monkeypatch, capsys):
     assert signed["gs"] == pytest.approx((-0.25, -1.0), abs=1e-3)
     assert signed["gd"] == pytest.approx((0.0, -0.25), abs=1e-3)
     assert signed["gb"] == pytest.approx((0.75, 0.0), abs=1e-3)
+
+
+def test_offset_moves_a_supply_from_its_corner_value():
+    cell = CELLS["MOLT_LSCI_X1"]
+    scenario = cell.scenarios["toggle_500m"]
+    environment = {"SIGNOFF_VDD": "1.2", "SIGNOFF_VDDH": "2.4"}
+    levels = supply_levels(cell, scenario, environment, {}, {"VDDH": 0.125})
+    assert levels == {"VDD": pytest.approx(1.2), "VDDH": pytest.approx(2.525)}
+    lowered = supply_levels(cell, scenario, environment, {}, {"VDD": -0.01})
+    assert lowered["VDD"] == pytest.approx(1.19)
+    with pytest.raises(StressError, match="not a supply"):
+        supply_levels(cell, scenario, environment, {}, {"VDDIO": 0.1})
+
+
+LSCI_NETS = {"nl1", "nl2", "nl3", "nr1", "nr2", "nr3", "in_b", "VDD", "VDDH", "VSS", "A", "Y"}
+LSCI_PORTS = {"a", "y", "vdd", "vddh", "vss"}
+
+
+def lsci_rest(title, levels=None, window=None, nets=LSCI_NETS):
+    cell = CELLS["MOLT_LSCI_X1"]
+    scenario = cell.scenarios[title]
+    supplies, _, _ = stimulus(scenario, levels or {"VDD": 1.2, "VDDH": 2.4}, window)
+    return " ".join(rest_state(cell, scenario, supplies, nets, LSCI_PORTS))
+
+
+def test_toggles_start_from_the_state_a_falling_input_leaves():
+    line = lsci_rest("toggle_500m")
+    assert line.startswith(".nodeset")
+    for setting in ("v(xdut.nl1)=1.2", "v(xdut.nl2)=2.4", "v(xdut.nl3)=2.4", "v(xdut.nr1)=0", "v(xdut.nr2)=0",
+                    "v(xdut.nr3)=1.2", "v(y)=1.2"):
+        assert setting in line.split()
+
+
+def test_rest_state_follows_the_window_edge():
+    line = lsci_rest("toggle_500m_window_high", window=("VDDH", 2.52))
+    assert "v(xdut.nl3)=2.52" in line.split()
+    assert "v(xdut.nr3)=1.2" in line.split()
+
+
+@pytest.mark.parametrize("title", ["power_up", "window_high_input_low", "window_low_input_high"])
+def test_ramp_and_static_runs_find_their_own_state(title):
+    assert lsci_rest(title) == ""
+
+
+def test_power_down_starts_from_the_rest_state():
+    assert "v(xdut.nl3)=2.4" in lsci_rest("power_down").split()
+
+
+def test_cell_without_a_rest_state_gets_no_nodeset():
+    cell = CELLS["MOLT_LSHV_X1"]
+    scenario = cell.scenarios["toggle_500m"]
+    supplies, _, _ = stimulus(scenario, {"VDD": 1.2, "VDDIO": 3.3})
+    assert rest_state(cell, scenario, supplies, {"a_b", "VDD"}, {"a", "y"}) == []
+
+
+def test_rest_state_net_missing_from_the_netlist_fails():
+    with pytest.raises(StressError, match="nl3 of the rest state"):
+        lsci_rest("toggle_1g", nets=LSCI_NETS - {"nl3"})

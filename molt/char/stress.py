@@ -69,10 +69,15 @@ class Cell:
     ground: str = "VSS"
     input_levels: tuple = ("VSS", "VDD")
     window: tuple = ()
+    # inner nets and the supply each rests at after the input has fallen, as (net, supply) pairs
+    rest: tuple = ()
 
 
-# placeholder for the largest load of the Liberty index until the index is fixed
+# the smallest and largest load and the largest input slew of the kit's Liberty index, which the library shares;
+# a slew runs from 10% to 90% of the swing, so the whole edge is 1.25 times longer
+SMALLEST_LOAD = 1e-15
 LARGEST_LOAD = 0.3e-12
+SLOWEST_EDGE = 2.5e-9 * 1.25
 
 RAMP_STEP = 100e-12
 
@@ -92,12 +97,17 @@ CELLS = {
     "MOLT_LSCI_X1": Cell(
         supplies=("VDD", "VDDH"),
         window=("VDDH", "VDD"),
+        rest=(("nl1", "VDD"), ("nl2", "VDDH"), ("nl3", "VDDH"), ("nr1", "VSS"), ("nr2", "VSS"), ("nr3", "VDD"),
+              ("Y", "VDD")),
         scenarios={
             "toggle_500m": Scenario("toggle", frequency=500e6),
             "toggle_1g": Scenario("toggle", frequency=1e9),
             "toggle_500m_largest_load": Scenario("toggle", frequency=500e6, load=LARGEST_LOAD),
             "toggle_1g_largest_load": Scenario("toggle", frequency=1e9, load=LARGEST_LOAD),
-            "toggle_slow": Scenario("toggle", frequency=20e6, cycles=2, max_step=50e-12),
+            "toggle_500m_smallest_load": Scenario("toggle", frequency=500e6, load=SMALLEST_LOAD),
+            "toggle_slow": Scenario("toggle", frequency=20e6, cycles=2, edge=SLOWEST_EDGE, max_step=50e-12),
+            "toggle_500m_window_high": Scenario("toggle", frequency=500e6, window=1.32),
+            "toggle_1g_window_high": Scenario("toggle", frequency=1e9, window=1.32),
             "power_up": Scenario("power_up", max_step=RAMP_STEP),
             "power_down": Scenario("power_down", held="high", max_step=RAMP_STEP),
             "window_low_input_low": Scenario("static", window=-0.3, held="low", max_step=RAMP_STEP),
@@ -365,7 +375,7 @@ def devices_over(peaks):
     return sorted({peak.device for peak in peaks if peak.margin < 0})
 
 
-def supply_levels(cell, scenario, environment, overrides):
+def supply_levels(cell, scenario, environment, overrides, offsets=None):
     levels = {}
     for supply in cell.supplies:
         text = environment.get(f"SIGNOFF_{supply}")
@@ -373,17 +383,25 @@ def supply_levels(cell, scenario, environment, overrides):
             raise StressError(f"SIGNOFF_{supply} is not set")
         levels[supply] = spice_number(text)
 
-    if scenario.window is not None:
-        if not cell.window:
-            raise StressError("a static window run needs the cell's supply pair in the bench table")
-        upper, lower = cell.window
-        levels[upper] = levels[lower] + scenario.window
-
     for supply, value in overrides.items():
         if supply not in levels:
             raise StressError(f"{supply} is not a supply of this cell ({', '.join(cell.supplies)})")
         levels[supply] = value
+    for supply, shift in (offsets or {}).items():
+        if supply not in levels:
+            raise StressError(f"{supply} is not a supply of this cell ({', '.join(cell.supplies)})")
+        levels[supply] += shift
     return levels
+
+
+def window_target(cell, scenario, levels):
+    """(supply, level) at the edge of the supply window that a static run moves to, or None."""
+    if scenario.window is None:
+        return None
+    if not cell.window:
+        raise StressError("a static window run needs the cell's supply pair in the bench table")
+    upper, lower = cell.window
+    return upper, levels[lower] + scenario.window
 
 
 def toggles(start, state, scenario):
@@ -399,7 +417,7 @@ def toggles(start, state, scenario):
     return points, time, state
 
 
-def stimulus(scenario, levels):
+def stimulus(scenario, levels, window=None):
     held = {"low": 0, "high": 1}.get(scenario.held)
     if held is None:
         raise StressError(f"held must be low or high, not {scenario.held}")
@@ -407,11 +425,23 @@ def stimulus(scenario, levels):
     flat = {supply: [(0.0, level)] for supply, level in levels.items()}
 
     if scenario.kind == "toggle":
+        if window:
+            supply, target = window
+            flat[supply] = [(0.0, target)]
         points, end, _ = toggles(period, 0, scenario)
         return flat, [(0.0, 0)] + points, end + period
 
+    # A static run powers up and settles at the corner's supplies, then moves one supply to the window's edge,
+    # so that the latch reaches the edge from a state it was driven into and every peak on the way counts.
     if scenario.kind == "static":
-        return flat, [(0.0, held)], scenario.settle
+        on = scenario.settle + scenario.ramp
+        supplies = {supply: [(0.0, 0.0), (scenario.settle, 0.0), (on, level)] for supply, level in levels.items()}
+        stop = on + scenario.settle
+        if window:
+            supply, target = window
+            supplies[supply] += [(stop, levels[supply]), (stop + scenario.ramp, target)]
+            stop += scenario.ramp + scenario.settle
+        return supplies, [(0.0, held)], stop
 
     if scenario.kind == "power_up":
         on = scenario.settle + scenario.ramp
@@ -470,7 +500,28 @@ def wrapped(prefix, words):
     return lines
 
 
-def write_deck(path, name, ports, devices, cell, scenario, levels, header, netlist, waveform):
+def rest_state(cell, scenario, supplies, nets, top):
+    """A .nodeset line that starts a run at full supplies from the state that a falling input leaves.
+
+    At the slow corner the latch of MOLT_LSCI_X1 also has a stable state with the input low and the output high,
+    which only a power-up reaches, and the operating point may land in either. The ramp scenarios start from
+    0 V and find their own state."""
+    if not cell.rest or scenario.kind not in ("toggle", "power_down"):
+        return []
+    known = {net.lower() for net in nets} | top
+    starting = {supply: points[0][1] for supply, points in supplies.items()}
+    starting[cell.ground] = 0.0
+    values = []
+    for net, supply in cell.rest:
+        if net.lower() not in known:
+            raise StressError(f"net {net} of the rest state is not in the netlist")
+        if supply not in starting:
+            raise StressError(f"the rest state puts {net} at {supply}, which the bench does not drive")
+        values.append(f"{vector(net, top)}={starting[supply]:.12g}")
+    return wrapped(".nodeset", values)
+
+
+def write_deck(path, name, ports, devices, cell, scenario, levels, header, netlist, waveform, window=None):
     roles = {cell.input, cell.output, cell.ground, *cell.supplies}
     for port in ports:
         if port not in roles:
@@ -484,7 +535,7 @@ def write_deck(path, name, ports, devices, cell, scenario, levels, header, netli
     top = {port.lower() for port in ports}
     nets = {net for device in devices for net in (device.drain, device.gate, device.source, device.bulk)}
     vectors = {vector(net, top): net for net in sorted(nets, key=str.lower) if net.lower() not in GROUND_NETS}
-    supplies, logic, stop = stimulus(scenario, levels)
+    supplies, logic, stop = stimulus(scenario, levels, window)
     low, high = (level.lower() for level in cell.input_levels)
 
     lines = [
@@ -500,6 +551,7 @@ def write_deck(path, name, ports, devices, cell, scenario, levels, header, netli
     lines += [
         f"B{cell.input} {cell.input.lower()} 0 V = v({low}) + v(logic) * (v({high}) - v({low}))",
         f"CLOAD {cell.output.lower()} 0 {scenario.load:.6g}",
+        *rest_state(cell, scenario, supplies, nets, top),
         *wrapped(".save", vectors),
         f".tran {scenario.max_step:.6g} {stop:.12g} 0 {scenario.max_step:.6g}",
         ".control",
@@ -546,7 +598,8 @@ def run_scenario(name, title, ports, devices, cell, scenario, levels, header, ne
     if waveform_path.exists():
         waveform_path.unlink()
 
-    vectors, stop = write_deck(deck, name, ports, devices, cell, scenario, levels, header, netlist, waveform_path)
+    window = window_target(cell, scenario, levels)
+    vectors, stop = write_deck(deck, name, ports, devices, cell, scenario, levels, header, netlist, waveform_path, window)
     simulate(deck, log)
     waveform = read_waveform(waveform_path, vectors)
     check_finished(waveform, stop)
@@ -570,7 +623,7 @@ def write_table(path, peaks):
                             f"{peak.limit:.2f}", f"{peak.margin:.6f}"])
 
 
-def stress(name, cell, titles, header, netlist, directory, environment, overrides=None, changes=None):
+def stress(name, cell, titles, header, netlist, directory, environment, overrides=None, changes=None, offsets=None):
     ports, devices = parse_netlist(netlist, name)
     if not Path(header).is_file():
         raise StressError(f"header {header} does not exist")
@@ -582,9 +635,11 @@ def stress(name, cell, titles, header, netlist, directory, environment, override
         if title not in cell.scenarios:
             raise StressError(f"{name} has no scenario {title} (known: {', '.join(cell.scenarios)})")
         scenario = replace(cell.scenarios[title], **(changes or {}))
-        levels = supply_levels(cell, scenario, environment, overrides or {})
+        levels = supply_levels(cell, scenario, environment, overrides or {}, offsets)
         waveform, found = run_scenario(name, title, ports, devices, cell, scenario, levels, header, netlist, directory)
         supplies = ", ".join(f"{supply} {level:.3f} V" for supply, level in levels.items())
+        if (window := window_target(cell, scenario, levels)):
+            supplies += f", then {window[0]} {window[1]:.3f} V"
         print(f"{name} {title}: {len(devices)} MOS devices, {supplies}, load {scenario.load * 1e15:.1f} fF, "
               f"{len(waveform.time)} time points to {waveform.time[-1] * 1e9:.3f} ns")
         peaks += found
@@ -629,6 +684,8 @@ def arguments(argv):
     parser.add_argument("--frequency", type=quantity, help="input toggle frequency in hertz (500meg, 1g)")
     parser.add_argument("--supply", type=assignment, action="append", default=[], metavar="SUPPLY=VOLTS",
                         help="hold a supply at a fixed level in place of its corner value")
+    parser.add_argument("--offset", type=assignment, action="append", default=[], metavar="SUPPLY=VOLTS",
+                        help="move a supply from its corner value by this much")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="default $SIGNOFF_NETLIST")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="default $SIGNOFF_HEADER")
     parser.add_argument("--directory", default=os.environ.get("SIGNOFF_DIR"), help="default $SIGNOFF_DIR")
@@ -648,7 +705,7 @@ def main(argv=None):
         changes = {key: value for key, value in (("load", options.load), ("frequency", options.frequency))
                    if value is not None}
         chosen, over = stress(options.cell, cell, titles, options.header, options.netlist, options.directory,
-                              os.environ, dict(options.supply), changes)
+                              os.environ, dict(options.supply), changes, dict(options.offset))
     except StressError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1

@@ -30,9 +30,14 @@ class Mos:
         return self.oxide == "hv"
 
 
-def geometry(rules, oxide):
-    """The distances that set a transistor's pitch, in nm."""
+def geometry(rules, oxide, width=None):
+    """The distances that set a transistor's pitch, in nm.
+
+    A device narrower than a contact with its enclosure gets dogbone pads at its
+    contacts, which must clear the gate's end caps by the poly-to-Activ space."""
     cut, around, to_gate = rules.nm("Cnt.a"), rules.nm("Cnt.c"), rules.nm("Cnt.f")
+    if width is not None and width < cut + 2 * around:
+        to_gate = max(to_gate, around + rules.nm("Gat.d"))
     end = max(rules.nm("Act.c"), around + cut + to_gate)
     inner = max(2 * to_gate + cut, rules.nm("Gat.b1") if oxide == "hv" else rules.nm("Gat.b"))
     return end, inner
@@ -44,8 +49,8 @@ def least_length(rules, kind, oxide):
     return rules.nm("Gat.a1") if kind == "nmos" else rules.nm("Gat.a2")
 
 
-def activ_length(rules, oxide, length, fingers):
-    end, inner = geometry(rules, oxide)
+def activ_length(rules, oxide, length, fingers, width=None):
+    end, inner = geometry(rules, oxide, width)
     return 2 * end + fingers * length + (fingers - 1) * inner
 
 
@@ -78,12 +83,13 @@ def cuts_along(rules, low, high, cut, space, around):
     return [start + cut // 2 + n * (cut + space) for n in range(count)]
 
 
-def mos(canvas, name, kind, oxide, width, length, fingers, x, y, gate_side="top", cuts=None, contacted=None):
+def mos(canvas, name, kind, oxide, width, length, fingers, x, y, gate_side="top", cuts=None, contacted=None, cut_x=()):
     """Draw a transistor of fingers gates of width x length nm at Activ corner (x, y).
 
     The gates are joined by a poly strap on gate_side ("top", "bottom" or None for bare
     fingers with end caps). cuts lists the fingers that get a gate contact (all by default),
-    and contacted the source and drain columns that get contacts (all by default)."""
+    and contacted the source and drain columns that get contacts (all by default).
+    cut_x adds gate contacts at other x positions, lengthening the strap to reach them."""
     rules = canvas.rules
     if kind not in ("nmos", "pmos") or oxide not in ("lv", "hv"):
         raise LayoutError(f"{name}: no device {oxide} {kind}")
@@ -92,10 +98,11 @@ def mos(canvas, name, kind, oxide, width, length, fingers, x, y, gate_side="top"
     if fingers < 1:
         raise LayoutError(f"{name}: needs at least one finger")
     cut, around = rules.nm("Cnt.a"), rules.nm("Cnt.c")
-    if width < cut + 2 * around:
-        raise LayoutError(f"{name}: W = {width} nm leaves no room for a contact")
-    end, inner = geometry(rules, oxide)
-    total = activ_length(rules, oxide, length, fingers)
+    if width < rules.nm("Act.a"):
+        raise LayoutError(f"{name}: W = {width} nm is below the least Activ width")
+    dogbone = width < cut + 2 * around
+    end, inner = geometry(rules, oxide, width)
+    total = activ_length(rules, oxide, length, fingers, width)
     activ = canvas.rect("Activ", Box(x, y, x + total, y + width))
 
     # gate fingers
@@ -109,7 +116,8 @@ def mos(canvas, name, kind, oxide, width, length, fingers, x, y, gate_side="top"
 
     # strap and gate contacts
     poly_around, cap = rules.nm("Cnt.d"), rules.nm("Gat.c")
-    offset = gate_cut_offset(rules)
+    offset = gate_cut_offset(rules) + (max(0, cut + 2 * around - width) + 1) // 2
+    offset = rules.snap_up(offset)
     pads, strap = [], None
     if gate_side is None:
         for gate in gates:
@@ -124,14 +132,16 @@ def mos(canvas, name, kind, oxide, width, length, fingers, x, y, gate_side="top"
         pad_width = cut + 2 * poly_around
         strap = Box(gates[0].cx - pad_width // 2, cut_y1 - poly_around,
                     gates[-1].cx - pad_width // 2 + pad_width, cut_y1 + cut + poly_around)
+        for x_extra in cut_x:
+            strap = strap.union(Box(x_extra - pad_width // 2, strap.y1, x_extra - pad_width // 2 + pad_width, strap.y2))
         strap = Box(rules.snap_down(strap.x1), strap.y1, rules.snap_up(strap.x2), strap.y2)
         for gate in gates:
             low, high = (y - cap, strap.y2) if gate_side == "top" else (strap.y1, y + width + cap)
             canvas.rect("GatPoly", Box(gate.x1, low, gate.x2, high))
         canvas.rect("GatPoly", strap)
         chosen = range(fingers) if cuts is None else cuts
-        for index in chosen:
-            cut_x1 = rules.snap_down(gates[index].cx - cut // 2)
+        for centre in [gates[index].cx for index in chosen] + list(cut_x):
+            cut_x1 = rules.snap_down(centre - cut // 2)
             box = canvas.rect("Cont", Box(cut_x1, cut_y1, cut_x1 + cut, cut_y1 + cut))
             pads.append(canvas.rect("Metal1", gate_pad(rules, box, gate_side)))
 
@@ -139,11 +149,15 @@ def mos(canvas, name, kind, oxide, width, length, fingers, x, y, gate_side="top"
     metal_end = rules.nm("M1.c1")
     contacted = range(fingers + 1) if contacted is None else contacted
     sd = []
-    ys = cuts_along(rules, y, y + width, cut, rules.nm("Cnt.b"), around)
+    pad = cut + 2 * around
+    low = rules.snap_down(y + width // 2 - pad // 2) if dogbone else y
+    ys = cuts_along(rules, low, low + pad if dogbone else y + width, cut, rules.nm("Cnt.b"), around)
     for index, cx in enumerate(columns):
         if index not in contacted:
             sd.append(None)
             continue
+        if dogbone:
+            canvas.rect("Activ", Box(cx - pad // 2, low, cx - pad // 2 + pad, low + pad))
         for cy in ys:
             canvas.rect("Cont", Box(cx - cut // 2, cy - cut // 2, cx + cut // 2, cy + cut // 2))
         strip = Box(cx - cut // 2, ys[0] - cut // 2 - metal_end, cx + cut // 2, ys[-1] + cut // 2 + metal_end)
@@ -196,11 +210,11 @@ def tie(canvas, kind, activ, metal=True, cut_pitch=None):
     horizontal = activ.width >= activ.height
     if horizontal:
         centres = cuts_along(rules, activ.x1, activ.x2, cut, space, around) if cut_pitch is None else pitched(activ.x1, activ.x2, cut_pitch, cut, around)
-        cy = activ.cy
+        cy = rules.snap_down(activ.cy)
         cuts = [Box(cx - cut // 2, cy - cut // 2, cx + cut // 2, cy + cut // 2) for cx in centres]
     else:
         centres = cuts_along(rules, activ.y1, activ.y2, cut, space, around) if cut_pitch is None else pitched(activ.y1, activ.y2, cut_pitch, cut, around)
-        cx = activ.cx
+        cx = rules.snap_down(activ.cx)
         cuts = [Box(cx - cut // 2, cy - cut // 2, cx + cut // 2, cy + cut // 2) for cy in centres]
     for box in cuts:
         canvas.rect("Cont", box)
@@ -263,7 +277,7 @@ def via(canvas, level, cx, cy, lower=True, upper=True, along="y", area=False):
         side = max(side, (rules.nm("M1.a" if metal == "Metal1" else "Mn.a") - cut + 1) // 2)
         pad = box.grown(side, end) if along == "y" else box.grown(end, side)
         pad = Box(rules.snap_down(pad.x1), rules.snap_down(pad.y1), rules.snap_up(pad.x2), rules.snap_up(pad.y2))
-        if area:
+        if area is True or area == ("lower" if metal == below else "upper"):
             pad = stretched(rules, pad, "M1.d" if metal == "Metal1" else "Mn.d", along)
         pads.append(canvas.rect(metal, pad))
     return pads
@@ -279,3 +293,13 @@ def wire(canvas, layer, points, width):
         box = Box(min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + (width - half), max(y1, y2) + (width - half))
         boxes.append(canvas.rect(layer, box))
     return boxes
+
+
+def stack(canvas, x, y, top=2, lower=True):
+    """Vias from Metal1 up to Metal(top + 1) at (x, y), each metal padded to its least area.
+
+    Metal2 pads are lengthened along y and Metal3 pads along x, the directions in which the
+    cell runs its wires on those layers."""
+    for level in range(1, top + 1):
+        via(canvas, level, x, y, lower=lower if level == 1 else False, upper=True, area="upper" if level > 1 else True,
+            along="y" if level == 1 else "x")

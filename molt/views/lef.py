@@ -54,6 +54,17 @@ def metal_nets(canvas):
     return {(layer, index): nets.get(find(i)) for i, (layer, index, _) in enumerate(boxes)}
 
 
+def unique(boxes):
+    """Boxes in their order, each drawn shape once."""
+    seen, kept = set(), []
+    for box in boxes:
+        key = (box.x1, box.y1, box.x2, box.y2)
+        if key not in seen:
+            seen.add(key)
+            kept.append(box)
+    return kept
+
+
 def lef(cell, canvas, site):
     owner = metal_nets(canvas)
     outline = canvas.boundary
@@ -73,7 +84,7 @@ def lef(cell, canvas, site):
         lines.append("    PORT")
         found = False
         for layer in METALS:
-            shapes = [box for index, box in enumerate(canvas.boxes(layer)) if owner[(layer, index)] == port.name]
+            shapes = unique([box for index, box in enumerate(canvas.boxes(layer)) if owner[(layer, index)] == port.name])
             if shapes:
                 found = True
                 lines.append(f"      LAYER {layer} ;")
@@ -83,7 +94,7 @@ def lef(cell, canvas, site):
         lines += ["    END", f"  END {port.name}"]
     lines.append("  OBS")
     for layer in METALS:
-        shapes = [box for index, box in enumerate(canvas.boxes(layer)) if owner[(layer, index)] is None]
+        shapes = unique([box for index, box in enumerate(canvas.boxes(layer)) if owner[(layer, index)] is None])
         if shapes:
             lines.append(f"    LAYER {layer} ;")
             lines += [f"      RECT {microns(b.x1)} {microns(b.y1)} {microns(b.x2)} {microns(b.y2)} ;" for b in shapes]

@@ -1,0 +1,717 @@
+"""Sign-off benches of the LSCI family: I2's threshold, static switching without Cup, and dV."""
+
+import argparse
+import bisect
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from molt.char.stress import (StressError, check_finished, logical_lines, parse_netlist, read_waveform, refined,
+                              simulate, source, spice_number, wrapped)
+
+CELL = "MOLT_LSCI_X1"
+PORTS = ("A", "Y", "VDD", "VDDH", "VSS")
+
+INPUT_NET = "in_b"
+LATCH_NET = "nl3"
+
+# No device moves charge during a 0.1 ps step, so every inner node keeps its charge and loads nl3 only through
+# its own capacitance. The ladder nodes are joined by the capacitors across the cascodes and are reduced together.
+FLOATING_NETS = ("nl1", "nl2", "nr1", "nr2", "nr3")
+
+LOAD = 10e-15
+
+# edges from 10% to 90%
+SLOW_EDGE = 2.5e-9
+OWN_EDGE = 20e-12
+RAMP = 1 / 0.8
+
+# The kit's devices charge their gates and junctions through internal resistances in about 0.2 ps, so nl3 is
+# read 1 and 3 ps after the 0.1 ps step, when that charge has been shared, and the line through the two reads is
+# taken back to the end of the step, which removes the latch's slow drift.
+READS = (1e-12, 3e-12)
+
+HOLD = 50e-9
+
+# Each rest before a step starts at REST and doubles while nl3 has not settled, for at most RESTS runs. The latch
+# settles through its weak keepers, which can take longer than 50 ns at the cold and the slow corners.
+REST = 50e-9
+RESTS = 5
+START = 5e-9
+STEP = 0.1e-12
+SWEEP_STEP = 1e-3
+
+SETTLE_WINDOW = 2e-9
+SETTLE_TOLERANCE = 1e-3
+
+# Below this simulated step the relative error is taken against 1 mV, so that a cell without Cup still prints
+# a finite agreement figure while its margin row fails.
+SMALLEST_STEP = 1e-3
+
+# PSP op-point quantities per terminal
+QUANTITIES = ("cgg", "cgsol", "cgdol", "cdd", "css", "cjd", "cjs", "cbb", "sdint")
+
+DIRECTIONS = ("fall", "rise")
+
+
+class BenchError(StressError):
+    pass
+
+
+class Unsettled(BenchError):
+    pass
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    first: str
+    second: str
+    value: float
+    line: int
+
+    def joins(self, net, other):
+        return {self.first.lower(), self.second.lower()} == {net.lower(), other.lower()}
+
+    def touches(self, net):
+        return net.lower() in (self.first.lower(), self.second.lower())
+
+
+@dataclass
+class Extraction:
+    path: Path
+    cell: str
+    ports: list
+    devices: list
+    capacitors: list
+    lines: list
+
+    @property
+    def nets(self):
+        nets = {port.lower() for port in self.ports}
+        for device in self.devices:
+            nets |= {net.lower() for net in (device.drain, device.gate, device.source, device.bulk)}
+        for capacitor in self.capacitors:
+            nets |= {capacitor.first.lower(), capacitor.second.lower()}
+        return nets
+
+    def require(self, *nets):
+        for net in nets:
+            if net.lower() not in self.nets:
+                raise BenchError(f"{self.path} has no net {net} in {self.cell}")
+            pieces = sorted(name for name in self.nets if name.startswith(net.lower() + "__"))
+            if pieces:
+                raise BenchError(f"{self.path} splits {net} into {', '.join(pieces)}. The benches read an "
+                                 f"extraction of capacitance only.")
+
+
+def parse_capacitor(line, number):
+    tokens = line.split()
+    positional = [token for token in tokens if "=" not in token]
+    if len(positional) < 3:
+        raise BenchError("not a capacitor line of the form 'C n1 n2 value'")
+    parameters = dict(token.lower().split("=", 1) for token in tokens if "=" in token)
+    if len(positional) >= 4:
+        text = positional[3]
+    elif "c" in parameters:
+        text = parameters["c"]
+    else:
+        raise BenchError("capacitor without a value")
+    value = spice_number(text)
+    if not math.isfinite(value) or value < 0:
+        raise BenchError(f"capacitance {text} is not a finite value of at least 0")
+    return Capacitor(tokens[0], positional[1], positional[2], value, number)
+
+
+def read_extraction(path, cell=CELL):
+    ports, devices = parse_netlist(path, cell)
+    lines = logical_lines(Path(path).read_text())
+
+    # capacitors of the cell only
+    capacitors = []
+    inside = False
+    for number, line in lines:
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt" and len(tokens) > 1 and tokens[1].lower() == cell.lower():
+            inside = True
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside and keyword[0] == "c":
+            try:
+                capacitors.append(parse_capacitor(line, number))
+            except StressError as error:
+                raise BenchError(f"{path}, line {number}: {error}: {line}") from None
+
+    extraction = Extraction(Path(path), cell, ports, devices, capacitors, lines)
+    if sorted(port.upper() for port in ports) != sorted(PORTS):
+        raise BenchError(f"{cell} in {path} has ports {' '.join(ports)}, the benches drive {' '.join(PORTS)}")
+    return extraction
+
+
+def coupling(capacitors, net, other):
+    return sum(capacitor.value for capacitor in capacitors if capacitor.joins(net, other))
+
+
+def wiring(capacitors, net, excluded=()):
+    """Capacitance from net to every other net except the excluded ones."""
+    skipped = {name.lower() for name in excluded} | {net.lower()}
+    total = 0.0
+    for capacitor in capacitors:
+        if not capacitor.touches(net):
+            continue
+        other = capacitor.second if capacitor.first.lower() == net.lower() else capacitor.first
+        if other.lower() not in skipped:
+            total += capacitor.value
+    return total
+
+
+
+
+@dataclass(frozen=True)
+class LatchLoad:
+    """Cpar on nl3 in three parts: wiring to nets that hold still, device terminals, and the floating nets' share."""
+    wiring: float
+    device: float
+    floating: float
+
+    @property
+    def total(self):
+        return self.wiring + self.device + self.floating
+
+
+def floating_share(capacitors, device, net, floating):
+    """Capacitance that the floating nets add to net, with every other net held.
+
+    The floating nets are eliminated from the capacitance matrix (a Schur complement). For one floating net this
+    is its coupling to net in series with its capacitance to everything else."""
+    present = [other for other in floating if coupling(capacitors, net, other) > 0 or
+               any(coupling(capacitors, other, third) > 0 for third in floating if third != other)]
+    if not present:
+        return 0.0
+    size = len(present)
+    matrix = numpy.zeros((size, size))
+    linked = numpy.zeros(size)
+    for row, other in enumerate(present):
+        own = wiring(capacitors, other) + device.get(other, 0.0)
+        if own < 0:
+            raise BenchError(f"negative capacitance on {other} ({own:.4g} F)")
+        matrix[row, row] = own
+        linked[row] = coupling(capacitors, net, other)
+        for column, third in enumerate(present):
+            if column != row:
+                matrix[row, column] = -coupling(capacitors, other, third)
+    if not linked.any():
+        return 0.0
+    try:
+        solved = numpy.linalg.solve(matrix, linked)
+    except numpy.linalg.LinAlgError:
+        raise BenchError(f"the floating nets {' '.join(present)} hold no capacitance to a held net") from None
+    return float(linked.sum() - linked @ solved)
+
+
+def latch_load(capacitors, device, net=LATCH_NET, source=INPUT_NET, floating=FLOATING_NETS):
+    """Cpar on net, given the op-point capacitance of the device terminals on net and on each floating net.
+
+    A floating net's own capacitance is its wiring to every net plus its device terminals."""
+    held = wiring(capacitors, net, excluded=[source, *floating])
+    return LatchLoad(held, device[net], floating_share(capacitors, device, net, floating))
+
+
+def write_copy(extraction, path, ports=(), dropped=()):
+    """Writes the netlist again with extra ports on the cell and without the dropped capacitors."""
+    removed = {capacitor.line for capacitor in dropped}
+    lines = [f"* {extraction.cell} from {extraction.path.resolve()}, written by the LSCI benches"]
+    inside = False
+    for number, line in extraction.lines:
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt" and len(tokens) > 1 and tokens[1].lower() == extraction.cell.lower():
+            inside = True
+            split = next((index for index, token in enumerate(tokens)
+                          if "=" in token or token.lower() == "params:"), len(tokens))
+            line = " ".join(tokens[:split] + list(ports) + tokens[split:])
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside and number in removed:
+            continue
+        lines.append(line)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def without_coupling(extraction, path, net=INPUT_NET, other=LATCH_NET):
+    extraction.require(net, other)
+    dropped = [capacitor for capacitor in extraction.capacitors if capacitor.joins(net, other)]
+    if not dropped:
+        raise BenchError(f"{extraction.path} has no capacitor between {net} and {other}, so it is not an "
+                         f"extraction of {extraction.cell} with Cup")
+    write_copy(extraction, path, dropped=dropped)
+    return dropped
+
+
+def divider(vdd, cup, cpar):
+    """dV of the reference paper's equation 1, written so that a missing Cup gives 0 V."""
+    if cup < 0 or cpar < 0:
+        raise BenchError(f"negative capacitance (Cup {cup:.4g} F, Cpar {cpar:.4g} F)")
+    if cup + cpar <= 0:
+        raise BenchError(f"{LATCH_NET} carries no capacitance at all")
+    return vdd * cup / (cup + cpar)
+
+
+def relative_error(formula, simulated):
+    return 100 * abs(formula - simulated) / max(abs(simulated), SMALLEST_STEP)
+
+
+def terminal_capacitance(device, net, values):
+    """Own capacitance of the device's terminals on net, from the PSP op-point quantities."""
+    roles = [role for role in ("drain", "gate", "source", "bulk") if getattr(device, role).lower() == net.lower()]
+    if len(roles) > 1:
+        raise BenchError(f"{device.name} has {' and '.join(roles)} on {net}. A device with two terminals on the "
+                         f"node needs its cross capacitances, which the bench does not read.")
+    if not roles:
+        return 0.0
+    missing = [quantity for quantity in QUANTITIES if quantity not in values]
+    if missing:
+        raise BenchError(f"{device.name}: no op-point {', '.join(missing)}")
+    drain = values["cdd"] + values["cgdol"] + values["cjd"]
+    source_side = values["css"] + values["cgsol"] + values["cjs"]
+
+    # PSP swaps its drain and source quantities where the external source is the end at the higher potential
+    # (lower for a pMOS), and then reports sdint as -1.
+    forward = values["sdint"] >= 0
+    role = roles[0]
+    if role == "gate":
+        return values["cgg"] + values["cgsol"] + values["cgdol"]
+    if role == "drain":
+        return drain if forward else source_side
+    if role == "source":
+        return source_side if forward else drain
+    return values["cbb"] + values["cjd"] + values["cjs"]
+
+
+def latch_devices(extraction, net=LATCH_NET):
+    devices = [device for device in extraction.devices
+               if net.lower() in {terminal.lower() for terminal in (device.drain, device.gate, device.source,
+                                                                    device.bulk)}]
+    for device in devices:
+        if not device.name.lower().startswith("x"):
+            raise BenchError(f"{device.name} on {net} is not a subcircuit instance of the kit's models, so its "
+                             f"op-point capacitances cannot be read")
+    return devices
+
+
+def quantity_vector(device, quantity):
+    return f"@n.xdut.{device.name.lower()}.n{device.model}[{quantity}]"
+
+
+def net_vector(net, forced=()):
+    if net.upper() in PORTS or net.lower() in {name.lower() for name in forced}:
+        return f"v({net.lower()})"
+    return f"v(xdut.{net.lower()})"
+
+
+def value_at(waveform, key, time):
+    times = waveform.time
+    if not times[0] <= time <= times[-1]:
+        raise BenchError(f"{time * 1e9:.4f} ns is outside the run ({times[0] * 1e9:.4f} to {times[-1] * 1e9:.4f} ns)")
+    values = waveform.voltage(key)
+    index = max(bisect.bisect_left(times, time), 1)
+    start, end = times[index - 1], times[index]
+    if end == start:
+        return values[index]
+    return values[index - 1] + (time - start) / (end - start) * (values[index] - values[index - 1])
+
+
+def settled(waveform, net, time, window=SETTLE_WINDOW, tolerance=SETTLE_TOLERANCE):
+    level = value_at(waveform, net, time)
+    earlier = value_at(waveform, net, time - window)
+    if abs(level - earlier) > tolerance:
+        raise Unsettled(f"{net} moved {abs(level - earlier) * 1e3:.2f} mV in the {window * 1e9:.1f} ns before "
+                         f"{time * 1e9:.3f} ns, so its level is not settled")
+    return level
+
+
+def collect(path, vectors, stop):
+    waveform = read_waveform(path, vectors)
+    check_finished(waveform, stop)
+    return waveform
+
+
+def step_end(waveform, net, end, reads=READS):
+    first, second = (value_at(waveform, net, end + read) for read in reads)
+    slope = (second - first) / (reads[1] - reads[0])
+    return first - slope * reads[0]
+
+
+def crossing(levels, values, target):
+    """Level at which values cross target, by linear interpolation; exactly one crossing is accepted."""
+    found = []
+    for index in range(1, len(levels)):
+        before, after = values[index - 1] - target, values[index] - target
+        if before == 0:
+            found.append(levels[index - 1])
+        elif before * after < 0:
+            share = before / (before - after)
+            found.append(levels[index - 1] + share * (levels[index] - levels[index - 1]))
+    if values and values[-1] == target:
+        found.append(levels[-1])
+    if not found:
+        raise BenchError(f"the output never crosses {target:.4f} V in the sweep")
+    if len(found) > 1:
+        raise BenchError(f"the output crosses {target:.4f} V {len(found)} times in the sweep "
+                         f"({', '.join(f'{level:.4f}' for level in found)} V)")
+    return found[0]
+
+
+def first_time(waveform, net, target, start, falling):
+    values = waveform.voltage(net)
+    for index in range(1, len(waveform.time)):
+        if waveform.time[index] <= start:
+            continue
+        before, after = values[index - 1], values[index]
+        if (falling and before > target >= after) or (not falling and before < target <= after):
+            share = (before - target) / (before - after)
+            return waveform.time[index - 1] + share * (waveform.time[index] - waveform.time[index - 1])
+    sense = "fall" if falling else "rise"
+    raise BenchError(f"{net} does not {sense} through {target:.4f} V after {start * 1e9:.3f} ns")
+
+
+def extreme(waveform, net, start, end, lowest):
+    values = [value for time, value in zip(waveform.time, waveform.voltage(net)) if start <= time <= end]
+    values += [value_at(waveform, net, start), value_at(waveform, net, end)]
+    return min(values) if lowest else max(values)
+
+
+def lengthened(attempt, rest=REST, count=RESTS):
+    """attempt(rest) with the rest doubled after each unsettled run, and the rest that settled."""
+    for index in range(count):
+        try:
+            return attempt(rest * 2 ** index), rest * 2 ** index
+        except Unsettled as error:
+            failure = error
+    raise Unsettled(f"{failure} after {count} runs with rests up to {rest * 2 ** (count - 1) * 1e9:.0f} ns")
+
+
+def forced_steps(waveform, devices, times):
+    """nl3's step toward switching at each forced step of in_b, and the op-point capacitance just before it of the
+    device terminals on each net that devices lists."""
+    results = {}
+    for direction, time in times.items():
+        before = settled(waveform, LATCH_NET, time)
+        after = step_end(waveform, LATCH_NET, time + STEP)
+        capacitance = {}
+        for net, on_net in devices.items():
+            capacitance[net] = 0.0
+            for device in on_net:
+                values = {quantity: value_at(waveform, f"{device.name}.{quantity}", time) for quantity in QUANTITIES}
+                capacitance[net] += terminal_capacitance(device, net, values)
+        results[direction] = {"step": before - after if direction == "fall" else after - before,
+                              "device": capacitance, "rest": before}
+    return results
+
+
+def own_steps(waveform, vdd, rise, fall):
+    """Rest levels of nl3 before A rises and falls, and nl3's largest move toward switching during in_b's edge."""
+    rest = {"high": settled(waveform, LATCH_NET, rise), "low": settled(waveform, LATCH_NET, fall)}
+    settled(waveform, INPUT_NET, rise)
+    settled(waveform, INPUT_NET, fall)
+
+    # the step ends where in_b has made 90% of its swing
+    low_end = first_time(waveform, INPUT_NET, 0.1 * vdd, rise, falling=True)
+    high_end = first_time(waveform, INPUT_NET, 0.9 * vdd, fall, falling=False)
+    steps = {
+        "fall": rest["high"] - extreme(waveform, LATCH_NET, rise, low_end, lowest=True),
+        "rise": extreme(waveform, LATCH_NET, fall, high_end, lowest=False) - rest["low"],
+    }
+    return rest, steps
+
+
+def worse_error(errors):
+    """Direction whose formula and simulation disagree most."""
+    return max(errors, key=lambda direction: errors[direction])
+
+
+def least_margin(margins):
+    return min(margins, key=lambda direction: margins[direction])
+
+
+def static_margins(threshold, levels):
+    return {
+        "nl3_low_margin": threshold - levels["nl3_low"],
+        "nl3_high_margin": levels["nl3_high"] - threshold,
+        "y_low_margin": threshold - levels["y_low"],
+        "y_high_margin": levels["y_high"] - threshold,
+    }
+
+
+def own_margins(threshold, rest, steps):
+    return {
+        "fall": steps["fall"] - (rest["high"] - threshold),
+        "rise": steps["rise"] - (threshold - rest["low"]),
+    }
+
+
+@dataclass(frozen=True)
+class Bench:
+    extraction: Extraction
+    header: Path
+    directory: Path
+    vdd: float
+    vddh: float
+
+    @property
+    def middle(self):
+        return (self.vdd + self.vddh) / 2
+
+    def preamble(self, title, netlist, extra=()):
+        nodes = {port.upper(): port.lower() for port in PORTS}
+        instance = [nodes[port.upper()] for port in self.extraction.ports] + [net.lower() for net in extra]
+        return [
+            f"* {self.extraction.cell} {title}",
+            f".include {self.header.resolve()}",
+            f".include {Path(netlist).resolve()}",
+            f"XDUT {' '.join(instance)} {self.extraction.cell}",
+            "VVSS vss 0 DC 0",
+            f"VVDD vdd 0 DC {self.vdd:.12g}",
+            f"VVDDH vddh 0 DC {self.vddh:.12g}",
+        ]
+
+    def run(self, title, lines, vectors, analysis, stop, scale=None):
+        """Writes and simulates one deck, returns its waveform with every vector present and the run complete."""
+        deck = self.directory / f"lsci_{title}.sp"
+        log = self.directory / f"lsci_{title}.log"
+        waveform_path = self.directory / f"lsci_{title}.txt"
+        if waveform_path.exists():
+            waveform_path.unlink()
+
+        control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+                   analysis]
+        # A DC sweep writes its level as the scale named time, which the stress bench's waveform reader expects.
+        if scale:
+            control += [f"let time = {scale}", "setscale time"]
+        lines = lines + control + [*wrapped(f"wrdata {waveform_path.name}", vectors), ".endc", ".end"]
+        deck.write_text("\n".join(lines) + "\n")
+        simulate(deck, log)
+        return collect(waveform_path, vectors, stop)
+
+    def threshold(self):
+        self.extraction.require(LATCH_NET)
+        copy = self.directory / "lsci_threshold.spice"
+        write_copy(self.extraction, copy, ports=[LATCH_NET])
+
+        # I2 alone, nl3 swept
+        lines = self.preamble("threshold of I2, nl3 forced", copy, extra=[LATCH_NET]) + [
+            "VA a 0 DC 0",
+            f"V{LATCH_NET.upper()} {LATCH_NET} 0 DC {self.vdd:.12g}",
+        ]
+        vectors = {"v(y)": "Y"}
+        sweep = f"dc V{LATCH_NET.upper()} {self.vdd:.12g} {self.vddh:.12g} {SWEEP_STEP:.6g}"
+        waveform = self.run("threshold", lines, vectors, sweep, self.vddh, scale=f"v({LATCH_NET})")
+        return crossing(waveform.time, waveform.voltage("Y"), self.middle)
+
+    def static(self):
+        copy = self.directory / "lsci_static.spice"
+        dropped = without_coupling(self.extraction, copy)
+        ramp = SLOW_EDGE * RAMP
+        rise = START
+        fall = rise + ramp + HOLD
+        stop = fall + ramp + HOLD
+        logic = [(0.0, 0.0), (rise, 0.0), (rise + ramp, self.vdd), (fall, self.vdd), (fall + ramp, 0.0)]
+        lines = self.preamble("static switching without Cup", copy) + [
+            *source("VA", "a", logic),
+            f"CLOAD y 0 {LOAD:.6g}",
+        ]
+        vectors = {net_vector(net): net for net in ("A", "Y", LATCH_NET)}
+        lines += wrapped(".save", vectors)
+        waveform = self.run("static", lines, vectors, f"tran 10p {stop:.12g} 0 50p", stop)
+
+        # levels at the end of each hold
+        levels = {
+            "nl3_low": settled(waveform, LATCH_NET, fall),
+            "y_high": settled(waveform, "Y", fall),
+            "nl3_high": settled(waveform, LATCH_NET, stop),
+            "y_low": settled(waveform, "Y", stop),
+        }
+        return levels, dropped
+
+    def agreement(self):
+        """nl3's step when in_b is forced through VDD in 0.1 ps, the op-point capacitances just before it, and the
+        rest that let nl3 settle."""
+        self.extraction.require(INPUT_NET, LATCH_NET)
+        floating = [net for net in FLOATING_NETS if net.lower() in self.extraction.nets]
+        self.extraction.require(*floating)
+        devices = {net: latch_devices(self.extraction, net) for net in (LATCH_NET, *floating)}
+        copy = self.directory / "lsci_agreement.spice"
+        write_copy(self.extraction, copy, ports=[INPUT_NET])
+        return lengthened(lambda rest: self.forced_run(copy, devices, rest))
+
+    def forced_run(self, copy, devices, rest):
+        # rest high, step down, rest low, step up
+        edge = OWN_EDGE * RAMP
+        fall_step = START + edge + rest
+        rise_edge = fall_step + STEP + START
+        rise_step = rise_edge + edge + rest
+        stop = rise_step + STEP + START
+        logic = [(0.0, self.vdd), (START, self.vdd), (START + edge, 0.0), (rise_edge, 0.0),
+                 (rise_edge + edge, self.vdd)]
+        forced = [(0.0, 0.0), (START, 0.0), (START + edge, self.vdd), (fall_step, self.vdd), (fall_step + STEP, 0.0),
+                  *[(fall_step + STEP + read, 0.0) for read in READS], (rise_step, 0.0),
+                  (rise_step + STEP, self.vdd), *[(rise_step + STEP + read, self.vdd) for read in READS]]
+        lines = self.preamble("dV agreement, in_b forced", copy, extra=[INPUT_NET]) + [
+            *source("VA", "a", logic),
+            *source(f"V{INPUT_NET.upper()}", INPUT_NET, forced),
+            f"CLOAD y 0 {LOAD:.6g}",
+        ]
+
+        # nets and op-point quantities to save
+        vectors = {net_vector(net, forced=[INPUT_NET]): net for net in (INPUT_NET, LATCH_NET)}
+        for device in {device.name: device for on_net in devices.values() for device in on_net}.values():
+            vectors.update({quantity_vector(device, quantity): f"{device.name}.{quantity}" for quantity in QUANTITIES})
+        lines += wrapped(".save", vectors)
+        waveform = self.run("agreement", lines, vectors, f"tran 1p {stop:.12g} 0 100p", stop)
+        return forced_steps(waveform, devices, {"fall": fall_step, "rise": rise_step})
+
+    def own_edge(self):
+        """nl3's rest levels and its step when A switches with a fast edge and I1 drives in_b, nothing forced, and
+        the rest that let nl3 settle."""
+        self.extraction.require(INPUT_NET, LATCH_NET)
+        return lengthened(self.own_run)
+
+    def own_run(self, rest):
+        edge = OWN_EDGE * RAMP
+        rise = START + edge + rest
+        fall = rise + edge + rest
+        stop = fall + edge + rest
+
+        # A falls, rises and falls again
+        logic = [(0.0, self.vdd), (START, self.vdd), (START + edge, 0.0), (rise, 0.0), (rise + edge, self.vdd),
+                 (fall, self.vdd), (fall + edge, 0.0)]
+        lines = self.preamble("dV margin, own edge", self.extraction.path) + [
+            *source("VA", "a", refined(logic, edge / 10, follow=1e-9)),
+            f"CLOAD y 0 {LOAD:.6g}",
+        ]
+        vectors = {net_vector(net): net for net in ("A", INPUT_NET, LATCH_NET, "Y")}
+        lines += wrapped(".save", vectors)
+        waveform = self.run("own_edge", lines, vectors, f"tran 1p {stop:.12g} 0 100p", stop)
+        return own_steps(waveform, self.vdd, rise, fall)
+
+
+def supply(environment, name):
+    text = environment.get(f"SIGNOFF_{name}")
+    if not text:
+        raise BenchError(f"SIGNOFF_{name} is not set")
+    return spice_number(text)
+
+
+def figure(name, value, digits=5):
+    print(f"{name} = {value:.{digits}f}")
+
+
+def run_threshold(bench):
+    threshold = bench.threshold()
+    figure("threshold_v", threshold)
+
+
+def run_static(bench):
+    levels, dropped = bench.static()
+    threshold = bench.threshold()
+    print(f"removed Cup as {', '.join(capacitor.name for capacitor in dropped)} "
+          f"({sum(capacitor.value for capacitor in dropped) * 1e15:.3f} fF)")
+    figure("threshold_v", threshold)
+    for name, value in levels.items():
+        figure(f"{name}_v", value)
+    for name, value in static_margins(threshold, levels).items():
+        figure(name, value)
+
+
+def run_dv(bench):
+    capacitors = bench.extraction.capacitors
+    bench.extraction.require(INPUT_NET, LATCH_NET)
+    cup = coupling(capacitors, INPUT_NET, LATCH_NET)
+
+    threshold = bench.threshold()
+    agreement, forced_rest = bench.agreement()
+    (rest, steps), own_rest = bench.own_edge()
+
+    # formula against simulation in each direction
+    formula, errors, loads = {}, {}, {}
+    for direction in DIRECTIONS:
+        loads[direction] = latch_load(capacitors, agreement[direction]["device"])
+        formula[direction] = divider(bench.vdd, cup, loads[direction].total)
+        errors[direction] = relative_error(formula[direction], agreement[direction]["step"])
+    worse = worse_error(errors)
+    margins = own_margins(threshold, rest, steps)
+    print(f"Cpar takes the op-point capacitances of {len(latch_devices(bench.extraction))} devices on {LATCH_NET}, "
+          f"and its capacitors to {', '.join(FLOATING_NETS)} reduced with those nets' own capacitance.")
+    print(f"The rests before the forced steps lasted {forced_rest * 1e9:.0f} ns, those before A's own edges "
+          f"{own_rest * 1e9:.0f} ns.")
+    print(f"The agreement figures without a direction are those of the {worse} direction.")
+
+    figure("threshold_v", threshold)
+    figure("cup_ff", cup * 1e15, 4)
+    figure("cpar_wiring_ff", loads[worse].wiring * 1e15, 4)
+    for direction in DIRECTIONS:
+        figure(f"cpar_device_{direction}_ff", loads[direction].device * 1e15, 4)
+        figure(f"cpar_floating_{direction}_ff", loads[direction].floating * 1e15, 4)
+        figure(f"cpar_{direction}_ff", loads[direction].total * 1e15, 4)
+        figure(f"dv_formula_{direction}_v", formula[direction])
+        figure(f"dv_simulated_{direction}_v", agreement[direction]["step"])
+        figure(f"dv_error_{direction}_pct", errors[direction], 3)
+    figure("dv_formula_v", formula[worse])
+    figure("dv_simulated_v", agreement[worse]["step"])
+    figure("dv_error_pct", errors[worse], 3)
+    figure("nl3_high_rest_v", rest["high"])
+    figure("nl3_low_rest_v", rest["low"])
+    for direction in DIRECTIONS:
+        figure(f"dv_own_{direction}_v", steps[direction])
+    for direction in DIRECTIONS:
+        figure(f"dv_margin_{direction}_v", margins[direction])
+    figure("dv_margin_v", margins[least_margin(margins)])
+
+
+COMMANDS = {"threshold": run_threshold, "static": run_static, "dv": run_dv}
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="python -m molt.char.lsci",
+                                     description="Threshold, static switching and dV benches of the LSCI family "
+                                                 "on an extracted netlist.")
+    parser.add_argument("command", choices=list(COMMANDS))
+    parser.add_argument("--cell", default=CELL, help=f"subcircuit name, default {CELL}")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="default $SIGNOFF_NETLIST")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="default $SIGNOFF_HEADER")
+    parser.add_argument("--directory", default=os.environ.get("SIGNOFF_DIR"), help="default $SIGNOFF_DIR")
+    return parser.parse_args(argv)
+
+
+def main(argv=None, environment=None):
+    options = arguments(argv)
+    environment = os.environ if environment is None else environment
+    try:
+        for value, what in ((options.netlist, "netlist"), (options.header, "header"), (options.directory, "directory")):
+            if not value:
+                raise BenchError(f"no {what}: give --{what} or run under signoff")
+        if not Path(options.header).is_file():
+            raise BenchError(f"header {options.header} does not exist")
+        vdd, vddh = supply(environment, "VDD"), supply(environment, "VDDH")
+        if not 0 < vdd < vddh:
+            raise BenchError(f"VDD {vdd:.4g} V and VDDH {vddh:.4g} V are not an up-shift")
+        extraction = read_extraction(options.netlist, options.cell)
+        directory = Path(options.directory)
+        directory.mkdir(parents=True, exist_ok=True)
+        bench = Bench(extraction, Path(options.header), directory, vdd, vddh)
+        print(f"{options.cell} {options.command}: VDD {vdd:.3f} V, VDDH {vddh:.3f} V, "
+              f"temperature {environment.get('SIGNOFF_TEMP', 'from the header')}")
+        COMMANDS[options.command](bench)
+    except StressError as error:
+        print(f"lsci: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -8,6 +8,9 @@ MOLT generates level-shifter standard cells for IHP SG13G2 from a topology name 
 |---|---|---|---|---|
 | MOLT_LSHV_X1 | Y = A | VSS..VDD | VSS..VDDIO | drawn |
 | MOLT_TAPH | high-well tap, VDDH decoupling | | | drawn |
+| MOLT_LSCI_X1 | Y = A | VSS..VDD | VDD..VDDH | drawn, rows open |
+
+The cells are described in `doc/lshv.rst`, `doc/lsci.rst` and `doc/frame.rst`. The rows that a drawn cell does not meet yet stand in `signoff/pending` with their measured values.
 
 The cells that are planned and not yet built are listed in `signoff/pending`.
 
@@ -22,7 +25,7 @@ Two commands do all the set-up on a fresh machine and then the work. Each create
 
 `make views` copies the rebuilt LEF, CDL and Verilog views over the committed ones in `lef/`, `cdl/` and `verilog/`. A single topology can be built at a drive strength with `.venv/bin/python -m molt build --topology lshv --drive 1`. An unknown topology or a drive that the topology cannot build is refused with a message, and nothing is written.
 
-The rule table `molt/rules/sg13g2.toml` is generated from the kit by `python -m molt.rules.generate` and is committed with its generator.
+The rule table `molt/rules/sg13g2.toml` is generated from the kit by `python -m molt.rules.generate` and is committed with its generator. The capacitor lengths of MOLT_LSCI_X1 in `molt/topology/lsci_sizing.toml` are written by `python -m molt.char.cup` from an extraction of the cell and are committed with their generator. `python -m molt.char.cup --check` compares a fresh extraction with the targets.
 
 ## Tools
 
