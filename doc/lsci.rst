@@ -153,7 +153,7 @@ generator. The values below are from the last extraction in that file's record.
 
 Cup is sized from the reference paper's equation 1, dV = VDD x Cup / (Cup + Cpar), so that
 nl3's step exceeds the distance from either rest of nl3 to I2's threshold by 0.1 V at the
-typical corner (27 C) and at the slow corner (125 C). Cpar is nl3's capacitance to the held
+typical corner (25 C) and at the slow corner (125 C). Cpar is nl3's capacitance to the held
 nets, the op-point capacitance of the device terminals on nl3, and the share of the ladder
 nodes nl1, nl2, nr1, nr2 and nr3. No device moves charge during a 0.1 ps step, so those
 nodes keep their charge, and the sizing reduces them together through their own
@@ -382,8 +382,9 @@ could follow. The extracted netlist was then run with its capacitors scaled, its
 and keepers resized, and with the body of ML3 and MR3 tied to their sources, at typ and
 slow and -40 to 125 C. Raising the capacitor across the nMOS cascodes to 40 fF and across
 the pMOS cascodes to 20 fF moved the worst 500 MHz and 1 GHz toggle to +0.012 V. Stronger
-clamps (0.3/1.0 or 1.0/0.3) cut the undershoot at the window edge by up to 0.06 V but left
-Y 6.4 ns from VDD at slow, 125 C after A fell. Stronger keepers (0.5/0.5 or 1.0/0.5) made
-Y fall within 2.3 ns at sf, 125 C, but the latch lost the state of A at power-up and at
-1 GHz, with 1.77 to 1.94 V across the keepers. The body tie did not remove the second
+clamps (0.3/1.0 or 1.0/0.3) cut the undershoot at the window edge by up to 0.06 V, but with
+0.3/1.0 Y took 6.4 ns to come within 10% of VDD at slow, 125 C after A fell. Keepers of
+0.5/0.5 brought that time at sf, 125 C down to 2.3 ns, but after a power-up the latch lost
+the state of A in the toggles that followed, with 1.77 to 1.83 V across MR3 or ML4 at typ
+and slow, -40 and 27 C. The body tie did not remove the second
 latch state at slow, -40 C and cost 0.08 V at typ, 125 C. None of these was kept.

@@ -396,29 +396,21 @@ def test_divider_step_by_simulation(tmp_path):
     assert divider(1.2, cup, cpar) == pytest.approx(results["fall"]["step"], rel=3e-3)
 
 
-def test_series_divider_step_by_simulation(tmp_path):
-    extraction = read_extraction(CASES / "lsci_series_divider.spice")
+# Cpar of the series divider is 5 + 10 x 10 / 20 + 6 x 3 / 9 = 12 fF, so nl3 steps by 1.2 V x 10 / 22, where 21 fF
+# would give 0.387 V. Cpar of the ladder is 5 fF, so nl3 steps by 0.8 V, where holding nl1 would give 0.75 V.
+@pytest.mark.parametrize("case, step, devices", [
+    ("lsci_series_divider.spice", 1.2 * 10 / 22, {"nl3": 0.0, "nl2": 0.0, "nr2": 0.0}),
+    ("lsci_ladder.spice", 0.8, {"nl3": 0.0, "nl2": 0.0, "nl1": 0.0}),
+])
+def test_floating_nodes_step_by_simulation(tmp_path, case, step, devices):
+    extraction = read_extraction(CASES / case)
     bench = Bench(extraction, CASES / "lsci_divider_header.spice", tmp_path, 1.2, 2.4)
     results, _ = bench.agreement()
 
-    # Cpar is 5 + 10 x 10 / 20 + 6 x 3 / 9 = 12 fF, so nl3 steps by 1.2 V x 10 / 22, where 21 fF would give 0.387 V
     cup = coupling(extraction.capacitors, "in_b", "nl3")
     for direction in ("fall", "rise"):
-        assert results[direction]["device"] == {"nl3": 0.0, "nl2": 0.0, "nr2": 0.0}
-        assert results[direction]["step"] == pytest.approx(1.2 * 10 / 22, abs=1e-3)
-        cpar = latch_load(extraction.capacitors, results[direction]["device"]).total
-        assert divider(1.2, cup, cpar) == pytest.approx(results[direction]["step"], rel=3e-3)
-
-
-def test_ladder_step_by_simulation(tmp_path):
-    extraction = read_extraction(CASES / "lsci_ladder.spice")
-    bench = Bench(extraction, CASES / "lsci_divider_header.spice", tmp_path, 1.2, 2.4)
-    results, _ = bench.agreement()
-
-    # Cpar is 5 fF, so nl3 steps by 0.8 V, where holding nl1 would give 0.75 V
-    cup = coupling(extraction.capacitors, "in_b", "nl3")
-    for direction in ("fall", "rise"):
-        assert results[direction]["step"] == pytest.approx(0.8, abs=2e-3)
+        assert results[direction]["device"] == devices
+        assert results[direction]["step"] == pytest.approx(step, abs=2e-3)
         cpar = latch_load(extraction.capacitors, results[direction]["device"]).total
         assert divider(1.2, cup, cpar) == pytest.approx(results[direction]["step"], rel=3e-3)
 

@@ -504,8 +504,8 @@ def rest_state(cell, scenario, supplies, nets, top):
     """A .nodeset line that starts a run at full supplies from the state that a falling input leaves.
 
     At the slow corner the latch of MOLT_LSCI_X1 also has a stable state with the input low and the output high,
-    which only a power-up reaches, and the operating point may land in either. The ramp scenarios start from
-    0 V and find their own state."""
+    which a power-up can reach, and the operating point may land in either. The ramp scenarios start from 0 V
+    and find their own state."""
     if not cell.rest or scenario.kind not in ("toggle", "power_down"):
         return []
     known = {net.lower() for net in nets} | top
