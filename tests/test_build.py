@@ -48,3 +48,30 @@ def test_committed_abstracts_list_each_shape_once():
             elif words[:1] == ["RECT"]:
                 assert line not in seen, f"{path.name}: {line.strip()} twice in one layer"
                 seen.add(line)
+
+
+def input_nmos_width_limit(rules):
+    from molt.layout.frame import frame
+    n = rules.nm
+    bottom = rules.reach_nm("Activ.drawing")[3] + n("pSD.c1") + n("pSD.j")
+    well = min(frame(rules).implant_band[0] + n("pSD.i") - n("NW.c"), frame(rules).row_well_bottom)
+    return well - bottom - n("NW.d")
+
+
+@pytest.mark.parametrize("past, builds", [(0, True), (5, False)])
+def test_lsci_input_nmos_keep_their_space_to_the_nwell(past, builds):
+    from dataclasses import replace
+
+    from molt.layout.canvas import LayoutError
+    from molt.rules import load
+    from molt.topology import library_cell, lsci
+
+    rules = load()
+    cell = library_cell("MOLT_LSCI_X1")
+    width = input_nmos_width_limit(rules) + past
+    devices = [replace(device, width=width) if device.name in ("MN_I1", "ML1") else device for device in cell.devices]
+    if builds:
+        lsci.draw(replace(cell, devices=devices), rules)
+    else:
+        with pytest.raises(LayoutError, match="closer than NW.d"):
+            lsci.draw(replace(cell, devices=devices), rules)

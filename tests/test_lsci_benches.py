@@ -95,6 +95,16 @@ def test_island_tied_only_to_nl3_adds_no_load(tmp_path):
     assert load.floating == pytest.approx(0.0, abs=1e-21)
 
 
+def test_floating_nets_away_from_nl3_are_left_out(tmp_path):
+    (tmp_path / "apart.spice").write_text((CASES / "lsci_ladder.spice").read_text()
+                                          .replace("Cfoot VSS nl1 10f", "Cfoot VSS nl1 10f\nCapart nr1 nr2 4f"))
+    extraction = read_extraction(tmp_path / "apart.spice")
+
+    # nr1 and nr2 hold only each other, which alone would make the matrix singular
+    load = latch_load(extraction.capacitors, {"nl3": 0.0})
+    assert load.floating == pytest.approx(5e-15, rel=1e-9)
+
+
 def test_copy_with_a_port_and_without_cup(tmp_path):
     extraction = read_extraction(CASES / "lsci_tiny.spice")
     dropped = without_coupling(extraction, tmp_path / "no_cup.spice")

@@ -189,8 +189,11 @@ def floating_share(capacitors, device, net, floating):
 
     The floating nets are eliminated from the capacitance matrix (a Schur complement). For one floating net this
     is its coupling to net in series with its capacitance to everything else."""
-    present = [other for other in floating if coupling(capacitors, net, other) > 0 or
-               any(coupling(capacitors, other, third) > 0 for third in floating if third != other)]
+    # only the floating nets that reach net through other floating nets take part
+    present = [other for other in floating if coupling(capacitors, net, other) > 0]
+    for other in present:
+        present += [third for third in floating
+                    if third not in present and coupling(capacitors, other, third) > 0]
     if not present:
         return 0.0
     size = len(present)
@@ -205,13 +208,7 @@ def floating_share(capacitors, device, net, floating):
         for column, third in enumerate(present):
             if column != row:
                 matrix[row, column] = -coupling(capacitors, other, third)
-    if not linked.any():
-        return 0.0
-    try:
-        solved = numpy.linalg.solve(matrix, linked)
-    except numpy.linalg.LinAlgError:
-        raise BenchError(f"the floating nets {' '.join(present)} hold no capacitance to a held net") from None
-    return float(linked.sum() - linked @ solved)
+    return float(linked.sum() - linked @ numpy.linalg.solve(matrix, linked))
 
 
 def latch_load(capacitors, device, net=LATCH_NET, source=INPUT_NET, floating=FLOATING_NETS):

@@ -11,6 +11,7 @@ those capacitors are drawn in metal and appear in the extracted netlist only.
 import tomllib
 from pathlib import Path
 
+from ..layout.canvas import NM_PER_UM
 from . import Cell, Device, Port
 
 DRIVES = {
@@ -108,14 +109,13 @@ def draw(cell, rules):
         raise LayoutError(f"{cell.name}: MN_I1 and ML1 share a diffusion and must match")
     y_n = tie_implant + n("pSD.j")
     y_p = fr.implant_band[0] + n("pSD.i")
-    if y_n + ml1.width + n("NW.d") > min(fr.row_well_bottom, rules.frame_nm("nwell_bottom")) - 0 and x_in < n("NW.d"):
-        raise LayoutError(f"{cell.name}: the input nMOS reach the kit's NWell")
+    if y_n + ml1.width + n("NW.d") > min(y_p - n("NW.c"), fr.row_well_bottom):
+        raise LayoutError(f"{cell.name}: the input nMOS come closer than NW.d to the VDD NWell")
     if y_p + mp_i1.width + n("pSD.i") > fr.implant_band[1]:
         raise LayoutError(f"{cell.name}: I1's pMOS is wider than the kit's implant band")
 
     # A drives I1 and the left ladder's foot: two nMOS fingers and two pMOS sharing their sources
     low_n = mos(canvas, "MN_I1", "nmos", "lv", mn_i1.width, mn_i1.length, 2, x_in, y_n, gate_side=None)
-    pitch = mn_i1.length + (low_n.columns[1] - low_n.columns[0]) - mn_i1.length
     low_p = mos(canvas, "MP_I1", "pmos", "lv", mp_i1.width, mp_i1.length, 1, x_in, y_p, gate_side=None)
     pre_l = mos(canvas, "MLP", "pmos", "lv", mlp.width, mlp.length, 1, x_in + (low_n.columns[1] - low_n.columns[0]), y_p,
                 gate_side=None, contacted=[1])
@@ -378,9 +378,7 @@ def capacitor_lengths(cell, rules, height):
         if sized:
             return {key: sized[key] for key in ("cup_half", "across_n", "across_p")}
     cup, across_n, across_p = DRIVES[cell.drive]["capacitors"]
-    nm2 = 1000 ** 2
-
     def length(capacitance):
-        return round(capacitance / FIRST_GUESS_FF_PER_UM2 * nm2 / height)
+        return round(capacitance / FIRST_GUESS_FF_PER_UM2 * NM_PER_UM ** 2 / height)
 
     return {"cup_half": length(cup / 2), "across_n": length(across_n), "across_p": length(across_p)}
