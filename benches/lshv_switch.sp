@@ -26,4 +26,9 @@ VA A 0 PWL(0 0 5n 0 8.125n {vdd} 30n {vdd} 33.125n 0)
 .meas tran y_high_mv param='abs(vddio-v_high)*1e3'
 .meas tran y_low_mv param='abs(v_low)*1e3'
 
+* ngspice runs a second thread even with OMP_NUM_THREADS=1, so the deck sets one thread itself
+.control
+set num_threads=1
+.endc
+
 .end

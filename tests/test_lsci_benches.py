@@ -4,10 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from molt.char.lsci import (REST, RESTS, BenchError, Bench, Unsettled, collect, coupling, crossing, divider,
-                            forced_steps, latch_load, lengthened, main, own_margins, own_steps, read_extraction,
-                            relative_error, settled, static_margins, step_end, terminal_capacitance, wiring,
-                            without_coupling, worse_error, least_margin, write_copy)
+from molt.char.lsci import (FLOATING_NETS, REST, RESTS, BenchError, Bench, Unsettled, collect, coupling, crossing,
+                            cup_capacitance, divider, forced_steps, latch_load, lengthened, main, own_margins,
+                            own_steps, read_extraction, relative_error, settled, static_margins, step_end,
+                            terminal_capacitance, wiring, without_coupling, worse_error, least_margin, write_copy)
 from molt.char.stress import Device, StressError, Waveform, parse_netlist
 
 CASES = Path(__file__).parent / "cases"
@@ -17,10 +17,33 @@ WAVEFORM_VECTORS = {"v(xdut.in_b)": "in_b", "v(xdut.nl3)": "nl3"}
 
 SUPPLIES = {"SIGNOFF_VDD": "1.2", "SIGNOFF_VDDH": "2.4"}
 
+# the right ladder, which the stand-ins of the left ladder lack
+RIGHT = ("nr1", "nr2", "nr3")
+
 
 def command(name, netlist, directory, environment=SUPPLIES, header=CASES / "lsci_divider_header.spice"):
     return main([name, "--netlist", str(netlist), "--header", str(header), "--directory", str(directory)],
                 environment=environment)
+
+
+def with_ladder(case, directory, nets=FLOATING_NETS):
+    """A copy of the stand-in in which each of the nets that it lacks holds 1 fF and a 1 Gohm leak to VSS, away
+    from nl3.
+
+    The benches refuse an extraction without every ladder net, and the stand-ins draw only the nets they need."""
+    extraction = read_extraction(CASES / case)
+    added = [line for net in nets if net not in extraction.nets
+             for line in (f"Cadded_{net} {net} VSS 1f", f"Radded_{net} {net} VSS 1g")]
+    text = (CASES / case).read_text().replace(".ends MOLT_LSCI_X1", "\n".join([*added, ".ends MOLT_LSCI_X1"]))
+    folder = directory / "cell"
+    folder.mkdir(exist_ok=True)
+    path = folder / case
+    path.write_text(text)
+    return path
+
+
+def no_devices():
+    return {net: 0.0 for net in ("nl3", *FLOATING_NETS)}
 
 
 def test_capacitor_bookkeeping_by_hand():
@@ -37,10 +60,10 @@ def test_capacitor_bookkeeping_by_hand():
 
 def test_latch_load_by_hand():
     extraction = read_extraction(CASES / "lsci_tiny.spice")
-    load = latch_load(extraction.capacitors, {"nl3": 1e-15, "nl2": 3e-15})
+    load = latch_load(extraction.capacitors, {"nl3": 1e-15, "nl2": 3e-15}, floating=["nl2"])
 
     # nl3 holds 1.5 fF to VSS and 0.3 fF to Y. Its 10 fF to nl2 meets nl2's 2 fF to VSS and 3 fF of devices in
-    # series, 10 x 5 / 15 fF. No capacitor reaches nr2.
+    # series, 10 x 5 / 15 fF.
     assert load.wiring == pytest.approx(1.8e-15, rel=1e-9)
     assert load.device == pytest.approx(1e-15, rel=1e-9)
     assert load.floating == pytest.approx(10 / 3 * 1e-15, rel=1e-9)
@@ -49,7 +72,7 @@ def test_latch_load_by_hand():
 
 def test_latch_load_of_both_cascode_nodes_by_hand():
     extraction = read_extraction(CASES / "lsci_series_divider.spice")
-    load = latch_load(extraction.capacitors, {"nl3": 0.0, "nl2": 0.0, "nr2": 0.0})
+    load = latch_load(extraction.capacitors, {"nl3": 0.0, "nl2": 0.0, "nr2": 0.0}, floating=["nl2", "nr2"])
 
     # 10 fF in series with 10 fF on the left, 6 fF with 3 fF on the right, where counting both as fixed gives 16 fF
     assert load.wiring == pytest.approx(5e-15, rel=1e-9)
@@ -59,7 +82,7 @@ def test_latch_load_of_both_cascode_nodes_by_hand():
 
 def test_latch_load_of_a_ladder_by_hand():
     extraction = read_extraction(CASES / "lsci_ladder.spice")
-    load = latch_load(extraction.capacitors, {"nl3": 0.0, "nl2": 0.0, "nl1": 0.0})
+    load = latch_load(extraction.capacitors, {"nl3": 0.0, "nl2": 0.0, "nl1": 0.0}, floating=["nl1", "nl2"])
 
     # nl1 gives 10 fF in series with 10 fF to nl2, which then holds 5 + 5 fF, in series with nl3's 10 fF: 5 fF.
     # Taking nl1 as held would give 10 x 15 / 25 = 6 fF.
@@ -71,13 +94,13 @@ def test_latch_load_of_a_ladder_by_hand():
 @pytest.mark.parametrize("order", [("nl1", "nl2"), ("nl2", "nl1")])
 def test_ladder_reduction_in_either_order(order):
     extraction = read_extraction(CASES / "lsci_ladder.spice")
-    load = latch_load(extraction.capacitors, {"nl3": 0.0}, floating=order)
+    load = latch_load(extraction.capacitors, {"nl3": 0.0, "nl2": 0.0, "nl1": 0.0}, floating=order)
     assert load.floating == pytest.approx(5e-15, rel=1e-9)
 
 
 def test_ladder_device_capacitance_counts_as_held():
     extraction = read_extraction(CASES / "lsci_ladder.spice")
-    load = latch_load(extraction.capacitors, {"nl3": 0.0, "nl1": 10e-15})
+    load = latch_load(extraction.capacitors, {"nl3": 0.0, "nl2": 0.0, "nl1": 10e-15}, floating=["nl1", "nl2"])
 
     # nl1 now holds 20 fF, nl2 5 + 10 x 20 / 30 fF, and nl3 sees 10 fF in series with that
     middle = 5 + 200 / 30
@@ -91,7 +114,7 @@ def test_island_tied_only_to_nl3_adds_no_load(tmp_path):
     extraction = read_extraction(tmp_path / "island.spice")
 
     # nl2 and nl1 reach no held net, so they move with nl3 and take no charge from it
-    load = latch_load(extraction.capacitors, {"nl3": 0.0})
+    load = latch_load(extraction.capacitors, {"nl3": 0.0, "nl2": 0.0, "nl1": 0.0}, floating=["nl1", "nl2"])
     assert load.floating == pytest.approx(0.0, abs=1e-21)
 
 
@@ -101,8 +124,55 @@ def test_floating_nets_away_from_nl3_are_left_out(tmp_path):
     extraction = read_extraction(tmp_path / "apart.spice")
 
     # nr1 and nr2 hold only each other, which alone would make the matrix singular
-    load = latch_load(extraction.capacitors, {"nl3": 0.0})
+    floating = ["nl1", "nl2", "nr1", "nr2"]
+    load = latch_load(extraction.capacitors, {"nl3": 0.0, **{net: 0.0 for net in floating}}, floating=floating)
     assert load.floating == pytest.approx(5e-15, rel=1e-9)
+
+
+def test_ladder_by_hand_with_every_ladder_net(tmp_path):
+    extraction = read_extraction(with_ladder("lsci_ladder.spice", tmp_path))
+    load = latch_load(extraction.capacitors, no_devices())
+    assert load.total == pytest.approx(5e-15, rel=1e-9)
+    assert divider(1.2, 10e-15, load.total) == pytest.approx(0.8, rel=1e-9)
+
+
+@pytest.mark.parametrize("floating", [["nl1", "nl2"], FLOATING_NETS])
+def test_unlabelled_ladder_net_is_refused_by_hand(tmp_path, floating):
+    extraction = read_extraction(with_ladder("lsci_ladder_anonymous.spice", tmp_path, RIGHT))
+
+    # without the check, the 10 fF to the unlabelled net counts as held: Cpar 10 fF and dV 0.6 V
+    with pytest.raises(BenchError, match="no capacitor touches nl2"):
+        latch_load(extraction.capacitors, no_devices(), floating=floating)
+
+
+def test_stand_in_without_the_right_ladder_is_refused_by_hand():
+    extraction = read_extraction(CASES / "lsci_ladder.spice")
+    with pytest.raises(BenchError, match="no capacitor touches nr1"):
+        latch_load(extraction.capacitors, no_devices())
+
+
+@pytest.mark.parametrize("missing", ["nl3", "nl1", "nr3"])
+def test_latch_load_without_a_device_capacitance_is_refused(tmp_path, missing):
+    extraction = read_extraction(with_ladder("lsci_ladder.spice", tmp_path))
+    devices = {net: value for net, value in no_devices().items() if net != missing}
+    with pytest.raises(BenchError, match=f"no op-point capacitance of the devices on {missing}$"):
+        latch_load(extraction.capacitors, devices)
+
+
+@pytest.mark.parametrize("case, added, net", [("lsci_ladder_anonymous.spice", RIGHT, "nl2"),
+                                              ("lsci_ladder.spice", (), "nr1")])
+def test_agreement_refuses_a_missing_ladder_net(tmp_path, case, added, net):
+    extraction = read_extraction(with_ladder(case, tmp_path, added))
+    bench = Bench(extraction, CASES / "lsci_divider_header.spice", tmp_path, 1.2, 2.4)
+    with pytest.raises(BenchError, match=f"no net {net} in MOLT_LSCI_X1"):
+        bench.agreement()
+    assert not list(tmp_path.glob("*.sp"))
+
+
+def test_dv_refuses_a_missing_ladder_net(tmp_path, capsys):
+    assert command("dv", with_ladder("lsci_ladder_anonymous.spice", tmp_path, RIGHT), tmp_path) != 0
+    assert "no net nl2 in MOLT_LSCI_X1" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.sp"))
 
 
 def test_copy_with_a_port_and_without_cup(tmp_path):
@@ -128,25 +198,65 @@ def test_divider_by_hand():
     assert divider(1.2, 20e-15, 10e-15) == pytest.approx(0.8, abs=1e-12)
 
 
-def test_divider_without_cup_is_zero():
-    assert divider(1.2, 0.0, 20e-15) == 0.0
-
-
-@pytest.mark.parametrize("cup, cpar, message", [(0.0, 0.0, "no capacitance"), (-1e-15, 20e-15, "negative")])
+@pytest.mark.parametrize("cup, cpar, message", [
+    (0.0, 20e-15, "Cup is 0 F, so in_b does not couple onto nl3"),
+    (0.0, 0.0, "Cup is 0 F, so in_b does not couple onto nl3"),
+    (-1e-15, 20e-15, "negative"),
+    (10e-15, -1e-15, "negative"),
+])
 def test_divider_refuses(cup, cpar, message):
     with pytest.raises(BenchError, match=message):
         divider(1.2, cup, cpar)
 
 
+def test_divider_with_the_least_cup():
+    assert divider(1.2, 1e-21, 20e-15) == pytest.approx(1.2 * 1e-21 / 20e-15, rel=1e-6)
+
+
 def test_relative_error_by_hand():
     assert relative_error(0.44, 0.40) == pytest.approx(10.0)
     assert relative_error(0.36, 0.40) == pytest.approx(10.0)
-    # below 1 mV of simulated step the error is taken against 1 mV
-    assert relative_error(0.0, 0.0005) == pytest.approx(50.0)
-    assert relative_error(0.0, 0.0) == 0.0
+    # a small step is judged against itself, with no floor
+    assert relative_error(0.0, 0.0005) == pytest.approx(100.0)
     assert relative_error(0.0011, 0.0011) == 0.0
     assert relative_error(0.0, 0.0011) == pytest.approx(100.0)
-    assert relative_error(0.0, 0.0009) == pytest.approx(90.0)
+    assert relative_error(0.0, 0.0009) == pytest.approx(100.0)
+    assert relative_error(0.00055, 0.0005) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("formula", [0.0, 0.4])
+@pytest.mark.parametrize("simulated", [0.0, -1e-6, -0.4, math.nan])
+def test_relative_error_refuses_a_step_of_zero_or_away_from_switching(formula, simulated):
+    with pytest.raises(BenchError, match="leaves the formula nothing to agree with"):
+        relative_error(formula, simulated)
+
+
+def test_relative_error_of_a_step_just_above_zero():
+    assert relative_error(1e-6, 1e-6) == 0.0
+    assert relative_error(0.0, 1e-6) == pytest.approx(100.0)
+    assert relative_error(0.4, 1e-6) == pytest.approx(100 * (0.4 - 1e-6) / 1e-6)
+
+
+@pytest.mark.parametrize("value", ["0", "0f"])
+def test_dv_refuses_cup_of_zero(tmp_path, capsys, value):
+    path = with_ladder("lsci_divider.spice", tmp_path)
+    path.write_text(path.read_text().replace("Cup in_b nl3 10f", f"Cup in_b nl3 {value}"))
+    assert command("dv", path, tmp_path) != 0
+    assert "has 0.0000 fF between in_b and nl3, and the dV bench needs a Cup above 0 fF" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.sp"))
+
+
+def test_cup_just_above_zero_is_accepted(tmp_path):
+    path = with_ladder("lsci_divider.spice", tmp_path)
+    path.write_text(path.read_text().replace("Cup in_b nl3 10f", "Cup in_b nl3 1e-21"))
+    assert cup_capacitance(read_extraction(path)) == pytest.approx(1e-21)
+    assert cup_capacitance(read_extraction(CASES / "lsci_tiny.spice")) == pytest.approx(15e-15, rel=1e-9)
+
+
+def test_dv_refuses_an_extraction_without_cup(tmp_path, capsys):
+    assert command("dv", CASES / "lsci_no_cup.spice", tmp_path) != 0
+    assert "has 0.0000 fF between in_b and nl3" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.sp"))
 
 
 def test_static_fails_without_a_cup_capacitor(tmp_path, capsys):
@@ -389,7 +499,7 @@ def test_other_failures_are_not_retried():
 
 
 def test_divider_step_by_simulation(tmp_path):
-    extraction = read_extraction(CASES / "lsci_divider.spice")
+    extraction = read_extraction(with_ladder("lsci_divider.spice", tmp_path))
     bench = Bench(extraction, CASES / "lsci_divider_header.spice", tmp_path, 1.2, 2.4)
     results, rest = bench.agreement()
 
@@ -397,7 +507,7 @@ def test_divider_step_by_simulation(tmp_path):
     assert rest == REST
     for direction in ("fall", "rise"):
         assert results[direction]["step"] == pytest.approx(0.4, abs=1e-3)
-        assert results[direction]["device"] == {"nl3": 0.0}
+        assert results[direction]["device"] == no_devices()
     assert results["fall"]["rest"] == pytest.approx(0.4, abs=1e-3)
     assert results["rise"]["rest"] == pytest.approx(0.0, abs=1e-3)
     cup = coupling(extraction.capacitors, "in_b", "nl3")
@@ -408,18 +518,15 @@ def test_divider_step_by_simulation(tmp_path):
 
 # Cpar of the series divider is 5 + 10 x 10 / 20 + 6 x 3 / 9 = 12 fF, so nl3 steps by 1.2 V x 10 / 22, where 21 fF
 # would give 0.387 V. Cpar of the ladder is 5 fF, so nl3 steps by 0.8 V, where holding nl1 would give 0.75 V.
-@pytest.mark.parametrize("case, step, devices", [
-    ("lsci_series_divider.spice", 1.2 * 10 / 22, {"nl3": 0.0, "nl2": 0.0, "nr2": 0.0}),
-    ("lsci_ladder.spice", 0.8, {"nl3": 0.0, "nl2": 0.0, "nl1": 0.0}),
-])
-def test_floating_nodes_step_by_simulation(tmp_path, case, step, devices):
-    extraction = read_extraction(CASES / case)
+@pytest.mark.parametrize("case, step", [("lsci_series_divider.spice", 1.2 * 10 / 22), ("lsci_ladder.spice", 0.8)])
+def test_floating_nodes_step_by_simulation(tmp_path, case, step):
+    extraction = read_extraction(with_ladder(case, tmp_path))
     bench = Bench(extraction, CASES / "lsci_divider_header.spice", tmp_path, 1.2, 2.4)
     results, _ = bench.agreement()
 
     cup = coupling(extraction.capacitors, "in_b", "nl3")
     for direction in ("fall", "rise"):
-        assert results[direction]["device"] == devices
+        assert results[direction]["device"] == no_devices()
         assert results[direction]["step"] == pytest.approx(step, abs=2e-3)
         cpar = latch_load(extraction.capacitors, results[direction]["device"]).total
         assert divider(1.2, cup, cpar) == pytest.approx(results[direction]["step"], rel=3e-3)
@@ -454,3 +561,35 @@ def test_switch_deck_by_hand(tmp_path):
     assert figures["edge_fall_ps"] == pytest.approx((share(2.28) - share(1.32)) * ramp_ps, abs=3)
     assert figures["y_low_mv"] == pytest.approx(3.0, abs=0.01)
     assert figures["y_high_mv"] == pytest.approx(5.0, abs=0.01)
+
+
+def control_block(text):
+    lines = [line.split(";")[0].strip().lower() for line in text.splitlines()]
+    assert ".control" in lines, "no .control block"
+    start = lines.index(".control")
+    assert ".endc" in lines[start:], ".control without .endc"
+    return lines[start + 1:lines.index(".endc", start)]
+
+
+def test_bench_decks_run_on_one_thread(tmp_path):
+    extraction = read_extraction(CASES / "lsci_divider.spice")
+    bench = Bench(extraction, CASES / "lsci_divider_header.spice", tmp_path, 1.2, 2.4)
+    bench.run("probe", bench.preamble("probe", extraction.path), {"v(xdut.nl3)": "nl3"}, "tran 1p 1n", 1e-9)
+
+    control = control_block((tmp_path / "lsci_probe.sp").read_text())
+    assert "set num_threads=1" in control
+    assert control.index("set num_threads=1") < control.index("tran 1p 1n")
+
+
+@pytest.mark.parametrize("deck", ["lsci_switch.sp", "lshv_switch.sp"])
+def test_committed_decks_run_on_one_thread(deck):
+    text = (ROOT / "benches" / deck).read_text()
+    assert "set num_threads=1" in control_block(text)
+    assert [line.strip().lower() for line in text.splitlines() if line.strip()][-1] == ".end"
+
+
+def test_thread_setting_outside_the_control_block_is_not_found():
+    text = "title\n.control\nset wr_singlescale\n.endc\nset num_threads=1\n.end\n"
+    assert "set num_threads=1" not in control_block(text)
+    with pytest.raises(AssertionError, match="no .control block"):
+        control_block("title\nset num_threads=1\n.tran 1p 1n\n.end\n")

@@ -21,6 +21,8 @@ LATCH_NET = "nl3"
 
 # No device moves charge during a 0.1 ps step, so every inner node keeps its charge and loads nl3 only through
 # its own capacitance. The ladder nodes are joined by the capacitors across the cascodes and are reduced together.
+# An extraction without one of them is refused, since a ladder net under another name would count as held
+# wiring on nl3.
 FLOATING_NETS = ("nl1", "nl2", "nr1", "nr2", "nr3")
 
 LOAD = 10e-15
@@ -47,10 +49,6 @@ SWEEP_STEP = 1e-3
 
 SETTLE_WINDOW = 2e-9
 SETTLE_TOLERANCE = 1e-3
-
-# Below this simulated step the relative error is taken against 1 mV, so that a cell without Cup still prints
-# a finite agreement figure while its margin row fails.
-SMALLEST_STEP = 1e-3
 
 # PSP op-point quantities per terminal
 QUANTITIES = ("cgg", "cgsol", "cgdol", "cdd", "css", "cjd", "cjs", "cbb", "sdint")
@@ -170,8 +168,6 @@ def wiring(capacitors, net, excluded=()):
     return total
 
 
-
-
 @dataclass(frozen=True)
 class LatchLoad:
     """Cpar on nl3 in three parts: wiring to nets that hold still, device terminals, and the floating nets' share."""
@@ -200,7 +196,7 @@ def floating_share(capacitors, device, net, floating):
     matrix = numpy.zeros((size, size))
     linked = numpy.zeros(size)
     for row, other in enumerate(present):
-        own = wiring(capacitors, other) + device.get(other, 0.0)
+        own = wiring(capacitors, other) + device[other]
         if own < 0:
             raise BenchError(f"negative capacitance on {other} ({own:.4g} F)")
         matrix[row, row] = own
@@ -215,6 +211,13 @@ def latch_load(capacitors, device, net=LATCH_NET, source=INPUT_NET, floating=FLO
     """Cpar on net, given the op-point capacitance of the device terminals on net and on each floating net.
 
     A floating net's own capacitance is its wiring to every net plus its device terminals."""
+    for other in floating:
+        if not any(capacitor.touches(other) for capacitor in capacitors):
+            raise BenchError(f"no capacitor touches {other}. Cpar needs every net of the ladder, since the "
+                             f"capacitance of a missing one to {net} would count as held wiring.")
+    missing = [name for name in (net, *floating) if name not in device]
+    if missing:
+        raise BenchError(f"no op-point capacitance of the devices on {', '.join(missing)}")
     held = wiring(capacitors, net, excluded=[source, *floating])
     return LatchLoad(held, device[net], floating_share(capacitors, device, net, floating))
 
@@ -251,16 +254,30 @@ def without_coupling(extraction, path, net=INPUT_NET, other=LATCH_NET):
 
 
 def divider(vdd, cup, cpar):
-    """dV of the reference paper's equation 1, written so that a missing Cup gives 0 V."""
+    """dV of the reference paper's equation 1, written as VDD x Cup / (Cup + Cpar)."""
     if cup < 0 or cpar < 0:
         raise BenchError(f"negative capacitance (Cup {cup:.4g} F, Cpar {cpar:.4g} F)")
-    if cup + cpar <= 0:
-        raise BenchError(f"{LATCH_NET} carries no capacitance at all")
+    if cup == 0:
+        raise BenchError(f"Cup is 0 F, so {INPUT_NET} does not couple onto {LATCH_NET}")
     return vdd * cup / (cup + cpar)
 
 
 def relative_error(formula, simulated):
-    return 100 * abs(formula - simulated) / max(abs(simulated), SMALLEST_STEP)
+    """Formula against the simulated step, in percent. A step of 0 V or away from switching is refused."""
+    if not simulated > 0:
+        raise BenchError(f"the forced step of {INPUT_NET} moved {LATCH_NET} by {simulated * 1e3:.4f} mV toward "
+                         f"switching, which leaves the formula nothing to agree with")
+    return 100 * abs(formula - simulated) / simulated
+
+
+def cup_capacitance(extraction, net=INPUT_NET, other=LATCH_NET):
+    """Cup from the extraction, refused at 0 F, where dV and its agreement would both read 0 V."""
+    extraction.require(net, other)
+    cup = coupling(extraction.capacitors, net, other)
+    if not cup > 0:
+        raise BenchError(f"{extraction.path} has {cup * 1e15:.4f} fF between {net} and {other}, and the dV "
+                         f"bench needs a Cup above 0 fF")
+    return cup
 
 
 def terminal_capacitance(device, net, values):
@@ -538,10 +555,8 @@ class Bench:
     def agreement(self):
         """nl3's step when in_b is forced through VDD in 0.1 ps, the op-point capacitances just before it, and the
         rest that let nl3 settle."""
-        self.extraction.require(INPUT_NET, LATCH_NET)
-        floating = [net for net in FLOATING_NETS if net.lower() in self.extraction.nets]
-        self.extraction.require(*floating)
-        devices = {net: latch_devices(self.extraction, net) for net in (LATCH_NET, *floating)}
+        self.extraction.require(INPUT_NET, LATCH_NET, *FLOATING_NETS)
+        devices = {net: latch_devices(self.extraction, net) for net in (LATCH_NET, *FLOATING_NETS)}
         copy = self.directory / "lsci_agreement.spice"
         write_copy(self.extraction, copy, ports=[INPUT_NET])
         return lengthened(lambda rest: self.forced_run(copy, devices, rest))
@@ -627,8 +642,8 @@ def run_static(bench):
 
 def run_dv(bench):
     capacitors = bench.extraction.capacitors
-    bench.extraction.require(INPUT_NET, LATCH_NET)
-    cup = coupling(capacitors, INPUT_NET, LATCH_NET)
+    cup = cup_capacitance(bench.extraction)
+    bench.extraction.require(*FLOATING_NETS)
 
     threshold = bench.threshold()
     agreement, forced_rest = bench.agreement()
