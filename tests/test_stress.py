@@ -1,12 +1,16 @@
+import re
+import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from molt.char.stress import (CELLS, OXIDES, Cell, Device, Peak, Scenario, StressError, Waveform, check_finished,
-                              device_peaks, devices_over, main, parse_netlist, read_waveform, refined, rest_state, stimulus,
-                              supply_levels, worst)
+                              device_peaks, devices_over, main, name_devices, parse_netlist, read_devices,
+                              read_waveform, refined, rest_state, stimulus, supply_levels, worst, write_deck)
 
 CASES = Path(__file__).parent / "cases"
+CONFIGURATION = Path(__file__).parent.parent / "signoff" / "molt.toml"
 
 WAVEFORM_VECTORS = {"v(a)": "A", "v(xdut.a_b)": "a_b", "v(y)": "Y"}
 
@@ -171,6 +175,7 @@ def test_divider_peaks_by_hand(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.0")
 
     status = main(["STRESS_TINY", "toggle", "--netlist", str(CASES / "stress_tiny.spice"),
+                   "--schematic", str(CASES / "stress_tiny.cdl"),
                    "--header", str(CASES / "stress_tiny_header.spice"), "--directory", str(tmp_path)])
     output = capsys.readouterr()
     assert status == 0, output.err
@@ -182,8 +187,10 @@ def test_divider_peaks_by_hand(tmp_path, monkeypatch, capsys):
     assert float(figures["lv_gate_peak"]) == pytest.approx(1.0, abs=1e-3)
     assert "hv_ds_margin" not in figures
 
-    rows = (tmp_path / "stress_peaks.csv").read_text().splitlines()[1:]
-    signed = {row.split(",")[3]: (float(row.split(",")[4]), float(row.split(",")[6])) for row in rows}
+    rows = [row.split(",") for row in (tmp_path / "stress_peaks.csv").read_text().splitlines()[1:]]
+    signed = {row[5]: (float(row[6]), float(row[8])) for row in rows}
+    assert {(row[1], row[2]) for row in rows} == {("MDIV", "M1")}
+    assert "worst lv ds: MDIV (extracted M1), sg13_lv_nmos" in output.out
     assert signed["ds"] == pytest.approx((0.0, -1.0), abs=1e-3)
     assert signed["gs"] == pytest.approx((-0.25, -1.0), abs=1e-3)
     assert signed["gd"] == pytest.approx((0.0, -0.25), abs=1e-3)
@@ -246,3 +253,227 @@ def test_cell_without_a_rest_state_gets_no_nodeset():
 def test_rest_state_net_missing_from_the_netlist_fails():
     with pytest.raises(StressError, match="nl3 of the rest state"):
         lsci_rest("toggle_1g", nets=LSCI_NETS - {"nl3"})
+
+
+# nested subcircuits
+
+def test_nested_subcircuit_devices_and_nets():
+    ports, devices = parse_netlist(CASES / "stress_nested.spice", "STRESS_CASE")
+
+    assert ports == ["A", "Y", "VDD", "VDDIO", "VSS"]
+    assert [terminals(device) for device in devices[2:]] == [
+        ("X1.XMN", "sg13_hv_nmos", "Y", "a_b", "VSS", "VSS"),
+        ("X1.XMP", "sg13_hv_pmos", "Y", "a_b", "VDDIO", "VDDIO"),
+    ]
+
+
+def test_inner_nets_two_levels_down():
+    _, devices = parse_netlist(CASES / "stress_nested_inner_net.spice", "STRESS_CASE")
+    found = {device.name: terminals(device)[2:] for device in devices}
+
+    assert found["X1.XS.MN1"] == ("Y", "A", "X1.XS.mid", "VSS")
+    assert found["X1.XS.MN2"] == ("X1.XS.mid", "A", "VSS", "VSS")
+    assert found["X2.XS.MN1"] == ("n2", "A", "X2.XS.mid", "0")
+    assert found["X2.MP"] == ("n2", "A", "VDD", "VDD")
+    assert len(devices) == 6
+
+
+def test_short_thick_oxide_device_inside_a_subcircuit_is_refused():
+    with pytest.raises(StressError, match="X1.XMN .*L = 0.450 um, below the 0.60 um"):
+        parse_netlist(CASES / "stress_nested_short.spice", "STRESS_CASE")
+
+
+@pytest.mark.parametrize("path, message", [
+    ("stress_unknown_subcircuit.spice", "line 3: X1 calls stress_not_here, which is neither"),
+    ("stress_varactor.spice", "line 3: XC1 calls sg13_hv_svaricap, which is neither"),
+    ("stress_port_count.spice", "X1 gives 3 nodes to stress_output, which has 4 ports"),
+    ("stress_recursive.spice", "XL calls stress_loop inside stress_loop"),
+    ("stress_no_ends.spice", "has no .ends"),
+    ("stress_stray_ends.spice", "line 2: .ends with no .subckt open"),
+    ("stress_bipolar_line.spice", "line 4: element Q1 is of a kind that the stress bench neither rates nor carries"),
+])
+def test_subcircuit_failures(path, message):
+    with pytest.raises(StressError, match=message):
+        parse_netlist(CASES / path, "STRESS_CASE")
+
+
+def test_kit_resistors_capacitors_and_diodes_are_carried_and_not_judged():
+    _, devices = parse_netlist(CASES / "stress_kit_passives.spice", "STRESS_CASE")
+    assert [device.name for device in devices] == ["XMN_IN", "XMP_IN"]
+
+
+def test_nested_divider_peaks_by_hand(tmp_path, monkeypatch, capsys):
+    monkeypatch.setitem(CELLS, "STRESS_TINY", Cell(
+        supplies=("VDD",), scenarios={"toggle": Scenario("toggle", frequency=1e9, cycles=2)}))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.0")
+
+    status = main(["STRESS_TINY", "toggle", "--netlist", str(CASES / "stress_tiny_nested.spice"),
+                   "--schematic", str(CASES / "stress_tiny_nested.cdl"),
+                   "--header", str(CASES / "stress_tiny_header.spice"), "--directory", str(tmp_path)])
+    output = capsys.readouterr()
+    assert status == 0, output.err
+
+    # as the flat divider, read through v(xdut.x1.mid)
+    assert "v(xdut.x1.mid)" in (tmp_path / "stress_toggle.sp").read_text()
+    figures = dict(line.split(" = ") for line in output.out.splitlines() if " = " in line)
+    assert float(figures["lv_ds_peak"]) == pytest.approx(1.0, abs=1e-3)
+    assert float(figures["lv_gate_peak"]) == pytest.approx(1.0, abs=1e-3)
+    assert "worst lv ds: X1.MDIV (extracted X1.M1)" in output.out
+
+
+# names from the schematic
+
+def named(extracted="stress_names_extracted.spice", reverse=False):
+    _, devices = read_devices(CASES / extracted, "STRESS_NAMES")
+    _, drawn = read_devices(CASES / "stress_names.cdl", "STRESS_NAMES", letters=False)
+    if reverse:
+        devices, drawn = devices[::-1], drawn[::-1]
+    return {device.name: (device.schematic, device.note) for device in name_devices(devices, drawn)}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_extracted_devices_take_schematic_names(reverse):
+    names = named(reverse=reverse)
+
+    # drain and source swapped
+    assert names["X0"] == ("MN_IN", "")
+    assert names["X1"] == ("MP_IN", "")
+    # one finger each of a two-finger device
+    assert names["X2"] == ("MN_OUT", "")
+    assert names["X3"] == ("MN_OUT", "")
+    # unequal widths on the same nets
+    assert names["X4"] == ("MP_NARROW", "")
+    assert names["X5"] == ("MP_WIDE", "")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_uncertain_names_keep_the_extracted_name(reverse):
+    names = named(reverse=reverse)
+
+    expected = "one of MC_HIGH and MC_LOW" if reverse else "one of MC_LOW and MC_HIGH"
+    assert names["X6"] == ("", expected)
+    assert names["X7"] == ("", expected)
+    assert names["X8"] == ("", "no schematic device matches")
+
+
+def test_more_fingers_than_the_schematic_draws():
+    names = named("stress_names_extra_finger.spice")
+
+    for device in ("X2", "X3", "X4"):
+        assert names[device] == ("", "more extracted width than MN_OUT has")
+    assert names["X0"] == ("MN_IN", "")
+
+
+def test_peaks_carry_the_schematic_name_and_the_extracted_one():
+    device = Device("X10", "sg13_lv_pmos", "d", "g", "s", "b", schematic="ML4")
+    waveform = single_device_waveform({"d": 1.6, "g": 0.0, "s": 0.0, "b": 0.0})
+    peaks = device_peaks(device, waveform)
+
+    assert {(peak.device, peak.extracted, peak.aside) for peak in peaks} == {("ML4", "X10", "extracted X10")}
+    assert devices_over(peaks) == ["ML4"]
+
+
+@pytest.mark.parametrize("schematic, message", [
+    ("stress_missing.cdl", "schematic .*stress_missing.cdl does not exist"),
+    ("stress_no_ends.spice", "has no .ends"),
+])
+def test_missing_or_garbled_schematic_fails_the_command(tmp_path, monkeypatch, capsys, schematic, message):
+    monkeypatch.setitem(CELLS, "STRESS_CASE", Cell(supplies=("VDD", "VDDIO"), scenarios={}))
+    status = main(["STRESS_CASE", "all", "--netlist", str(CASES / "stress_extracted.spice"),
+                   "--schematic", str(CASES / schematic),
+                   "--header", str(CASES / "stress_tiny_header.spice"), "--directory", str(tmp_path)])
+
+    assert status != 0
+    assert re.search(message, capsys.readouterr().err)
+
+
+# cells driven by their supplies alone
+
+def taph_deck(tmp_path, scenario):
+    cell = CELLS["MOLT_TAPH"]
+    ports, devices = parse_netlist(CASES / "stress_taph.spice", "MOLT_TAPH")
+    levels = {"VDD": 1.2, "VDDH": 2.4, "VDDIO": 3.3}
+    deck = tmp_path / "stress.sp"
+    write_deck(deck, "MOLT_TAPH", ports, devices, cell, scenario, levels, CASES / "stress_tiny_header.spice",
+               CASES / "stress_taph.spice", tmp_path / "stress.txt", ("VDDH", 2.52))
+    return deck.read_text().splitlines()
+
+
+def test_tap_deck_drives_every_supply_and_no_input(tmp_path):
+    lines = taph_deck(tmp_path, CELLS["MOLT_TAPH"].scenarios["window_high"])
+    names = [line.split()[0] for line in lines[:lines.index(".control")] if line[0] not in "*.+"]
+
+    assert names == ["XDUT", "VVSS", "VVDD", "VVDDH", "VVDDIO"]
+    assert "2.52" in " ".join(line for line in lines if line.startswith(("VVDDH", "+")))
+
+
+def test_cell_without_an_input_refuses_a_toggle(tmp_path):
+    with pytest.raises(StressError, match="no input"):
+        taph_deck(tmp_path, Scenario("toggle"))
+
+
+def test_tap_device_on_vddio_is_refused(tmp_path, capsys):
+    status = main(["MOLT_TAPH", "all", "--netlist", str(CASES / "stress_taph_vddio.spice"),
+                   "--header", str(CASES / "stress_tiny_header.spice"), "--directory", str(tmp_path)])
+
+    assert status != 0
+    assert "X1 of MOLT_TAPH has its drain on VDDIO" in capsys.readouterr().err
+
+
+def test_tap_scenarios_by_hand(tmp_path, monkeypatch, capsys):
+    monkeypatch.setitem(CELLS, "STRESS_TAP", replace(CELLS["MOLT_TAPH"], supplies=("VDD", "VDDH"), untouched=()))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.0")
+    monkeypatch.setenv("SIGNOFF_VDDH", "2.0")
+
+    status = main(["STRESS_TAP", "all", "--netlist", str(CASES / "stress_tap.spice"),
+                   "--schematic", str(CASES / "stress_tap.cdl"),
+                   "--header", str(CASES / "stress_tiny_header.spice"), "--directory", str(tmp_path)])
+    output = capsys.readouterr()
+    assert status == 0, output.err
+
+    # the gate sits at VDD and the rest at VDDH, which the upper window edge holds 1.32 V above VDD
+    figures = dict(line.split(" = ") for line in output.out.splitlines() if " = " in line)
+    assert float(figures["lv_gate_peak"]) == pytest.approx(1.32, abs=1e-3)
+    assert float(figures["lv_gate_margin"]) == pytest.approx(0.33, abs=1e-3)
+    assert float(figures["lv_ds_peak"]) == pytest.approx(0.0, abs=1e-3)
+    assert "worst lv gate: MC (extracted M1), sg13_lv_nmos, g-s peak -1.3200 V" in output.out
+    assert "in window_high" in output.out
+
+    rows = [row.split(",") for row in (tmp_path / "stress_peaks.csv").read_text().splitlines()[1:]]
+    low = {row[0]: float(row[6]) for row in rows if row[5] == "gs"}
+    assert low["window_low"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_lshv_has_the_scenarios_of_lsci_outside_the_window():
+    lshv = CELLS["MOLT_LSHV_X1"].scenarios
+    lsci = CELLS["MOLT_LSCI_X1"].scenarios
+    assert lshv == {title: scenario for title, scenario in lsci.items() if "window" not in title}
+
+
+def test_bench_commands_run_every_scenario_of_each_cell():
+    benches = tomllib.loads(CONFIGURATION.read_text())["bench"]
+    named = {}
+    for bench in benches:
+        words = bench.get("command", "").split()
+        if "molt.char.stress" not in words:
+            continue
+        cell = words[words.index("molt.char.stress") + 1]
+        assert bench["cell"] == cell
+        titles = []
+        for word in words[words.index(cell) + 1:]:
+            if word.startswith("--"):
+                break
+            titles.append(word)
+        assert set(titles) <= set(CELLS[cell].scenarios), bench["name"]
+        named.setdefault(cell, set()).update(titles)
+
+    assert {cell: set(cell_.scenarios) for cell, cell_ in CELLS.items()} == named
+
+
+# one thread per run
+
+def test_deck_runs_ngspice_on_one_thread(tmp_path):
+    lines = taph_deck(tmp_path, CELLS["MOLT_TAPH"].scenarios["power_up"])
+    control = lines[lines.index(".control") + 1:lines.index(".endc")]
+    assert "set num_threads=1" in control
+    assert control.index("set num_threads=1") < control.index("run")

@@ -34,6 +34,19 @@ CLASSES = {"ds": "ds", "gs": "gate", "gd": "gate", "gb": "gate"}
 
 GROUND_NETS = {"0", "gnd"}
 
+# wiring and junction elements of an extraction, which carry no rating of their own
+PASSIVE_LETTERS = "rcd"
+
+# kit subcircuits without a MOS gate, which a run carries and the bench does not judge
+KIT_PASSIVES = {
+    "cap_cmim", "cap_rfcmim", "cparasitic", "rsil", "rppd", "rhigh", "rparasitic", "ntap1", "ptap1",
+    "dantenna", "dpantenna", "dpwdnw", "ddnwpsub", "isolbox", "schottky_nbl1",
+    "diodevdd_2kv", "diodevdd_4kv", "diodevss_2kv", "diodevss_4kv",
+}
+
+# relative difference below which two drawn sizes are the same
+SIZE_TOLERANCE = 1e-3
+
 SUFFIXES = {
     "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
     "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18,
@@ -64,6 +77,7 @@ class Scenario:
 class Cell:
     supplies: tuple
     scenarios: dict
+    # a cell without an input, such as a tap, is driven by its supplies alone
     input: str = "A"
     output: str = "Y"
     ground: str = "VSS"
@@ -71,6 +85,8 @@ class Cell:
     window: tuple = ()
     # inner nets and the supply each rests at after the input has fallen, as (net, supply) pairs
     rest: tuple = ()
+    # supplies that no MOS terminal of the cell may reach
+    untouched: tuple = ()
 
 
 # the smallest and largest load and the largest input slew of the kit's Liberty index, which the library shares;
@@ -91,7 +107,26 @@ CELLS = {
         scenarios={
             "toggle_500m": Scenario("toggle", frequency=500e6),
             "toggle_1g": Scenario("toggle", frequency=1e9),
+            "toggle_500m_largest_load": Scenario("toggle", frequency=500e6, load=LARGEST_LOAD),
+            "toggle_1g_largest_load": Scenario("toggle", frequency=1e9, load=LARGEST_LOAD),
+            "toggle_500m_smallest_load": Scenario("toggle", frequency=500e6, load=SMALLEST_LOAD),
+            "toggle_slow": Scenario("toggle", frequency=20e6, cycles=2, edge=SLOWEST_EDGE, max_step=50e-12),
             "power_up": Scenario("power_up", max_step=RAMP_STEP),
+            "power_down": Scenario("power_down", held="high", max_step=RAMP_STEP),
+        },
+    ),
+    # VDDIO has no window against VDD and VDDH, so no ramp here can bound a device that reaches it.
+    "MOLT_TAPH": Cell(
+        supplies=("VDD", "VDDH", "VDDIO"),
+        input=None,
+        output=None,
+        window=("VDDH", "VDD"),
+        untouched=("VDDIO",),
+        scenarios={
+            "power_up": Scenario("power_up", cycles=0, max_step=RAMP_STEP),
+            "power_down": Scenario("power_down", cycles=0, max_step=RAMP_STEP),
+            "window_low": Scenario("static", window=-0.3, max_step=RAMP_STEP),
+            "window_high": Scenario("static", window=1.32, max_step=RAMP_STEP),
         },
     ),
     "MOLT_LSCI_X1": Cell(
@@ -128,10 +163,20 @@ class Device:
     source: str
     bulk: str
     length: float = None
+    width: float = None
+    fingers: int = 1
+    multiplier: float = 1
+    # the schematic device that this one is drawn from, or a note on why none is named
+    schematic: str = ""
+    note: str = ""
 
     @property
     def oxide(self):
         return OXIDES[self.model]
+
+    @property
+    def shown(self):
+        return self.schematic or self.name
 
 
 @dataclass
@@ -158,6 +203,8 @@ class Peak:
     low: float
     low_time: float
     scenario: str = ""
+    extracted: str = ""
+    note: str = ""
 
     @property
     def oxide(self):
@@ -187,6 +234,14 @@ class Peak:
     def margin(self):
         return self.limit - self.magnitude
 
+    @property
+    def aside(self):
+        if self.note:
+            return self.note
+        if self.extracted and self.extracted != self.device:
+            return f"extracted {self.extracted}"
+        return ""
+
 
 def spice_number(text):
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*", text.strip().lower())
@@ -211,75 +266,144 @@ def logical_lines(text):
     return lines
 
 
-def parse_device(line):
+def parse_element(line):
+    """(name, nodes, model or subcircuit, parameters) of an M or X line."""
     tokens = line.split()
     positional = []
     for token in tokens:
-        if "=" in token:
+        if "=" in token or token.lower() == "params:":
             break
         positional.append(token)
     parameters = {}
     for token in tokens[len(positional):]:
         key, _, value = token.partition("=")
-        parameters[key.lower()] = value
+        if value:
+            parameters[key.lower()] = value
 
-    # CDL gives the kit's devices as M lines, and extraction as X lines of the kit's subcircuits.
     if tokens[0][0] in "mM":
         if len(positional) < 6:
             raise StressError("not a MOS line of the form 'M d g s b model'")
-        if positional[5].lower() not in OXIDES:
-            raise StressError(f"MOS model {positional[5]} has no rating in the stress bench")
-        nodes, model = positional[1:5], positional[5].lower()
-    else:
-        model = positional[-1].lower() if len(positional) > 1 else ""
-        if model not in OXIDES:
-            if "mos" in model:
-                raise StressError(f"MOS model {positional[-1]} has no rating in the stress bench")
-            return None
-        nodes = positional[1:-1]
-        if len(nodes) != 4:
-            raise StressError(f"{model} needs four nodes (d g s b), the line gives {len(nodes)}")
+        return positional[0], positional[1:5], positional[5], parameters
 
-    length = None
-    if "l" in parameters:
-        length = spice_number(parameters["l"])
-    return Device(tokens[0], model, *nodes, length=length)
+    # CDL may set the subcircuit apart with a slash
+    positional = [token for token in positional if token != "/"]
+    if len(positional) < 2:
+        raise StressError("not an instance line of the form 'X nodes subcircuit'")
+    return positional[0], positional[1:-1], positional[-1], parameters
 
 
-def parse_netlist(path, cell):
-    path = Path(path)
-    if not path.is_file():
-        raise StressError(f"netlist {path} does not exist")
+def mos_device(name, nodes, model, parameters):
+    if len(nodes) != 4:
+        raise StressError(f"{model} needs four nodes (d g s b), the line gives {len(nodes)}")
+    sizes = {key: spice_number(parameters[key]) if key in parameters else None for key in ("l", "w")}
+    fingers = spice_number(parameters.get("ng", "1"))
+    multiplier = spice_number(parameters.get("m", "1"))
+    if fingers < 1 or fingers != round(fingers):
+        raise StressError(f"ng = {parameters['ng']} is not a whole number of fingers")
+    return Device(name, model, *nodes, length=sizes["l"], width=sizes["w"], fingers=round(fingers),
+                  multiplier=multiplier)
 
-    ports = None
-    devices = []
-    inside = False
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    lines: list
+
+
+def subcircuits(path):
+    found = {}
+    current = None
     for number, line in logical_lines(path.read_text()):
         tokens = line.split()
         keyword = tokens[0].lower()
-        if keyword == ".subckt" and len(tokens) > 1 and tokens[1].lower() == cell.lower():
+        if keyword == ".subckt":
+            if current:
+                raise StressError(f"{path}, line {number}: .subckt inside .subckt {current.name}")
+            if len(tokens) < 2:
+                raise StressError(f"{path}, line {number}: .subckt without a name")
+            if tokens[1].lower() in found:
+                raise StressError(f"{path}, line {number}: .subckt {tokens[1]} is defined twice")
             ports = [token for token in tokens[2:] if "=" not in token and token.lower() != "params:"]
-            inside = True
-        elif keyword == ".ends" and inside:
-            inside = False
-        elif inside and keyword[0] in "mx":
-            try:
-                device = parse_device(line)
-            except StressError as error:
-                raise StressError(f"{path}, line {number}: {error}: {line}") from None
-            if device:
-                devices.append(device)
+            current = Subcircuit(tokens[1], ports, [])
+        elif keyword == ".ends":
+            if not current:
+                raise StressError(f"{path}, line {number}: .ends with no .subckt open")
+            found[current.name.lower()] = current
+            current = None
+        elif current:
+            current.lines.append((number, line))
+    if current:
+        raise StressError(f"{path}: .subckt {current.name} has no .ends")
+    return found
 
-    if ports is None:
+
+def expand(subcircuit, connections, prefix, library, path, callers, letters=True):
+    """MOS devices of a subcircuit and of every subcircuit it calls, named and connected from the cell's top.
+
+    An inner net of instance X1 is named X1.n, which the deck saves as v(xdut.x1.n). Without letters, a device
+    is named without its element letter, as the CDL writer adds one to each topology name."""
+    devices = []
+    for number, line in subcircuit.lines:
+        letter = line[0].lower()
+        if letter in PASSIVE_LETTERS:
+            continue
+        if letter not in "mx":
+            raise StressError(f"{path}, line {number}: element {line.split()[0]} is of a kind that the stress "
+                              f"bench neither rates nor carries: {line}")
+        try:
+            name, nodes, target, parameters = parse_element(line)
+            nets = [connections.get(node.lower(), node if node.lower() in GROUND_NETS else prefix + node)
+                    for node in nodes]
+            key = target.lower()
+            inner = library.get(key)
+
+            # CDL gives the kit's devices as M lines, and extraction as X lines of the kit's subcircuits.
+            if letter == "m" or key in OXIDES:
+                if key not in OXIDES:
+                    raise StressError(f"MOS model {target} has no rating in the stress bench")
+                devices.append(mos_device(prefix + (name if letters else name[1:]), nets, key, parameters))
+                continue
+            if inner is None:
+                if key in KIT_PASSIVES:
+                    continue
+                raise StressError(f"{name} calls {target}, which is neither a subcircuit of the netlist nor a kit "
+                                  f"device that the stress bench can rate")
+            if key in callers:
+                raise StressError(f"{name} calls {target} inside {target}")
+            if len(nets) != len(inner.ports):
+                raise StressError(f"{name} gives {len(nets)} nodes to {target}, which has {len(inner.ports)} ports")
+        except StressError as error:
+            raise StressError(f"{path}, line {number}: {error}: {line}") from None
+
+        mapping = {port.lower(): net for port, net in zip(inner.ports, nets)}
+        devices += expand(inner, mapping, f"{prefix}{name}.", library, path, callers | {key}, letters)
+    return devices
+
+
+def read_devices(path, cell, letters=True):
+    path = Path(path)
+    if not path.is_file():
+        raise StressError(f"netlist {path} does not exist")
+    library = subcircuits(path)
+    top = library.get(cell.lower())
+    if top is None:
         raise StressError(f"{path} has no .subckt {cell}")
-    if not devices:
-        raise StressError(f"{cell} in {path} has no MOS device")
+    devices = expand(top, {port.lower(): port for port in top.ports}, "", library, path, {cell.lower()}, letters)
 
-    # one name per device, and a rated length for every thick-oxide device
     names = [device.name.lower() for device in devices]
     for name in names:
         if names.count(name) > 1:
             raise StressError(f"{path}: device name {name} appears twice")
+    return top.ports, devices
+
+
+def parse_netlist(path, cell):
+    ports, devices = read_devices(path, cell)
+    if not devices:
+        raise StressError(f"{cell} in {path} has no MOS device")
+
+    # a rated length for every thick-oxide device
     for device in devices:
         rated = RATED_LENGTH.get(device.model)
         if rated is None:
@@ -290,6 +414,57 @@ def parse_netlist(path, cell):
             raise StressError(f"{path}: {device.name} ({device.model}) has L = {device.length * 1e6:.3f} um, "
                               f"below the {rated * 1e6:.2f} um for which the gate rating holds")
     return ports, devices
+
+
+def same_size(first, second):
+    if first is None or second is None:
+        return first is None and second is None
+    return abs(first - second) <= SIZE_TOLERANCE * max(abs(first), abs(second))
+
+
+def drawn_from(device, drawn):
+    """Whether an extracted device can be the whole of a schematic device or one of its fingers."""
+    if device.model != drawn.model:
+        return False
+    if (device.gate.lower(), device.bulk.lower()) != (drawn.gate.lower(), drawn.bulk.lower()):
+        return False
+    if {device.drain.lower(), device.source.lower()} != {drawn.drain.lower(), drawn.source.lower()}:
+        return False
+    if not same_size(device.length, drawn.length):
+        return False
+    if device.width is None or drawn.width is None:
+        return device.width is None and drawn.width is None
+    return same_size(device.width, drawn.width) or same_size(device.width, drawn.width / drawn.fingers)
+
+
+def listed(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def name_devices(devices, schematic):
+    """The devices with the schematic device each one is drawn from, or a note where that is not certain."""
+    named = []
+    for device in devices:
+        candidates = [drawn.name for drawn in schematic if drawn_from(device, drawn)]
+        if len(candidates) == 1:
+            named.append(replace(device, schematic=candidates[0]))
+        elif candidates:
+            named.append(replace(device, note=f"one of {listed(candidates)}"))
+        else:
+            named.append(replace(device, note="no schematic device matches"))
+
+    # Fingers of one schematic device must not add up to more than its width, else some carry a wrong name.
+    for drawn in schematic:
+        parts = [device for device in named if device.schematic == drawn.name]
+        if drawn.width is None or not parts:
+            continue
+        total = sum(device.width * device.multiplier for device in parts)
+        if total > drawn.width * drawn.multiplier * (1 + SIZE_TOLERANCE):
+            note = f"more extracted width than {drawn.name} has"
+            shared = {device.name for device in parts}
+            named = [replace(device, schematic="", note=note) if device.name in shared else device
+                     for device in named]
+    return named
 
 
 def read_waveform(path, vectors):
@@ -349,8 +524,8 @@ def device_peaks(device, waveform, scenario=""):
             raise StressError(f"{device.name}: {pair} is NaN")
         high = max(range(len(difference)), key=difference.__getitem__)
         low = min(range(len(difference)), key=difference.__getitem__)
-        peaks.append(Peak(device.name, device.model, pair, difference[high], waveform.time[high],
-                          difference[low], waveform.time[low], scenario))
+        peaks.append(Peak(device.shown, device.model, pair, difference[high], waveform.time[high],
+                          difference[low], waveform.time[low], scenario, device.name, device.note))
     return peaks
 
 
@@ -522,21 +697,21 @@ def rest_state(cell, scenario, supplies, nets, top):
 
 
 def write_deck(path, name, ports, devices, cell, scenario, levels, header, netlist, waveform, window=None):
-    roles = {cell.input, cell.output, cell.ground, *cell.supplies}
+    roles = {cell.input, cell.output, cell.ground, *cell.supplies} - {None}
     for port in ports:
         if port not in roles:
             raise StressError(f"port {port} of {name} has no role in the bench table")
     for role in roles:
         if role not in ports:
             raise StressError(f"{name} has no port {role}, which the bench table drives")
-
+    supplies, logic, stop = stimulus(scenario, levels, window)
+    if not cell.input and len({state for _, state in logic}) > 1:
+        raise StressError(f"{name} has no input for the {scenario.kind} scenario to toggle")
 
     # nodes to save
     top = {port.lower() for port in ports}
     nets = {net for device in devices for net in (device.drain, device.gate, device.source, device.bulk)}
     vectors = {vector(net, top): net for net in sorted(nets, key=str.lower) if net.lower() not in GROUND_NETS}
-    supplies, logic, stop = stimulus(scenario, levels, window)
-    low, high = (level.lower() for level in cell.input_levels)
 
     lines = [
         f"* stress {name} {scenario.kind}",
@@ -547,14 +722,18 @@ def write_deck(path, name, ports, devices, cell, scenario, levels, header, netli
     ]
     for supply in cell.supplies:
         lines += source(f"V{supply}", supply.lower(), supplies[supply])
-    lines += source("VLOGIC", "logic", refined(logic, scenario.edge / 4))
+    if cell.input:
+        low, high = (level.lower() for level in cell.input_levels)
+        lines += source("VLOGIC", "logic", refined(logic, scenario.edge / 4))
+        lines.append(f"B{cell.input} {cell.input.lower()} 0 V = v({low}) + v(logic) * (v({high}) - v({low}))")
+    if cell.output:
+        lines.append(f"CLOAD {cell.output.lower()} 0 {scenario.load:.6g}")
     lines += [
-        f"B{cell.input} {cell.input.lower()} 0 V = v({low}) + v(logic) * (v({high}) - v({low}))",
-        f"CLOAD {cell.output.lower()} 0 {scenario.load:.6g}",
         *rest_state(cell, scenario, supplies, nets, top),
         *wrapped(".save", vectors),
         f".tran {scenario.max_step:.6g} {stop:.12g} 0 {scenario.max_step:.6g}",
         ".control",
+        "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
@@ -608,23 +787,51 @@ def run_scenario(name, title, ports, devices, cell, scenario, levels, header, ne
 
 
 def describe(peak):
-    return (f"{peak.device} ({peak.model}) {peak.pair[0]}-{peak.pair[1]} peak {peak.value:+.4f} V "
+    name = f"{peak.device} ({peak.aside})" if peak.aside else peak.device
+    return (f"{name}, {peak.model}, {peak.pair[0]}-{peak.pair[1]} peak {peak.value:+.4f} V "
             f"at {peak.time * 1e9:.4f} ns in {peak.scenario}, limit {peak.limit:.2f} V")
 
 
 def write_table(path, peaks):
     with open(path, "w", newline="") as output:
         table = csv.writer(output)
-        table.writerow(["scenario", "device", "model", "pair", "high_v", "high_ns", "low_v", "low_ns",
-                        "limit_v", "margin_v"])
+        table.writerow(["scenario", "device", "extracted", "note", "model", "pair", "high_v", "high_ns", "low_v",
+                        "low_ns", "limit_v", "margin_v"])
         for peak in peaks:
-            table.writerow([peak.scenario, peak.device, peak.model, peak.pair, f"{peak.high:.6f}",
-                            f"{peak.high_time * 1e9:.6f}", f"{peak.low:.6f}", f"{peak.low_time * 1e9:.6f}",
-                            f"{peak.limit:.2f}", f"{peak.margin:.6f}"])
+            table.writerow([peak.scenario, peak.device, peak.extracted, peak.note, peak.model, peak.pair,
+                            f"{peak.high:.6f}", f"{peak.high_time * 1e9:.6f}", f"{peak.low:.6f}",
+                            f"{peak.low_time * 1e9:.6f}", f"{peak.limit:.2f}", f"{peak.margin:.6f}"])
 
 
-def stress(name, cell, titles, header, netlist, directory, environment, overrides=None, changes=None, offsets=None):
+def check_untouched(name, cell, devices):
+    for device in devices:
+        for terminal in ("drain", "gate", "source", "bulk"):
+            net = getattr(device, terminal)
+            if net.lower() in {supply.lower() for supply in cell.untouched}:
+                raise StressError(f"{device.name} of {name} has its {terminal} on {net}, "
+                                  f"which no device of this cell may reach")
+
+
+def report_names(name, schematic_path, devices, schematic):
+    pairs = [f"{device.name} is {device.schematic}" for device in devices if device.schematic]
+    print(f"{name} names from {schematic_path}: {', '.join(pairs) if pairs else 'none'}")
+    for device in devices:
+        if not device.schematic:
+            print(f"{name} {device.name} keeps its extracted name, {device.note}")
+    missing = [drawn.name for drawn in schematic if not any(drawn_from(device, drawn) for device in devices)]
+    if missing:
+        print(f"{name} schematic devices that no extracted device matches: {', '.join(missing)}")
+
+
+def stress(name, cell, titles, header, netlist, schematic, directory, environment, overrides=None, changes=None,
+           offsets=None):
     ports, devices = parse_netlist(netlist, name)
+    check_untouched(name, cell, devices)
+    if not Path(schematic).is_file():
+        raise StressError(f"schematic {schematic} does not exist")
+    _, drawn = read_devices(schematic, name, letters=False)
+    devices = name_devices(devices, drawn)
+    report_names(name, schematic, devices, drawn)
     if not Path(header).is_file():
         raise StressError(f"header {header} does not exist")
     directory = Path(directory)
@@ -640,7 +847,9 @@ def stress(name, cell, titles, header, netlist, directory, environment, override
         supplies = ", ".join(f"{supply} {level:.3f} V" for supply, level in levels.items())
         if (window := window_target(cell, scenario, levels)):
             supplies += f", then {window[0]} {window[1]:.3f} V"
-        print(f"{name} {title}: {len(devices)} MOS devices, {supplies}, load {scenario.load * 1e15:.1f} fF, "
+        if cell.output:
+            supplies += f", load {scenario.load * 1e15:.1f} fF"
+        print(f"{name} {title}: {len(devices)} MOS devices, {supplies}, "
               f"{len(waveform.time)} time points to {waveform.time[-1] * 1e9:.3f} ns")
         peaks += found
 
@@ -687,6 +896,7 @@ def arguments(argv):
     parser.add_argument("--offset", type=assignment, action="append", default=[], metavar="SUPPLY=VOLTS",
                         help="move a supply from its corner value by this much")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="default $SIGNOFF_NETLIST")
+    parser.add_argument("--schematic", help="CDL that names the devices, default cdl/CELL.cdl from the project root")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="default $SIGNOFF_HEADER")
     parser.add_argument("--directory", default=os.environ.get("SIGNOFF_DIR"), help="default $SIGNOFF_DIR")
     return parser.parse_args(argv)
@@ -704,8 +914,9 @@ def main(argv=None):
         titles = list(cell.scenarios) if options.scenarios == ["all"] else options.scenarios
         changes = {key: value for key, value in (("load", options.load), ("frequency", options.frequency))
                    if value is not None}
-        chosen, over = stress(options.cell, cell, titles, options.header, options.netlist, options.directory,
-                              os.environ, dict(options.supply), changes, dict(options.offset))
+        schematic = options.schematic or Path("cdl") / f"{options.cell}.cdl"
+        chosen, over = stress(options.cell, cell, titles, options.header, options.netlist, schematic,
+                              options.directory, os.environ, dict(options.supply), changes, dict(options.offset))
     except StressError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
