@@ -4,7 +4,7 @@ Transistors lie with their diffusion along x and their gates along y. A device's
 origin is the lower left corner of its Activ.
 """
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from .canvas import Box, LayoutError, span
 
@@ -20,14 +20,8 @@ class Mos:
     pads: list
     strap: Box = None
     columns: list = None
-    well: Box = None
     implant: Box = None
     oxide_box: Box = None
-    contacts: dict = field(default_factory=dict)
-
-    @property
-    def hv(self):
-        return self.oxide == "hv"
 
 
 def geometry(rules, oxide, width=None):
@@ -165,12 +159,11 @@ def mos(canvas, name, kind, oxide, width, length, fingers, x, y, gate_side="top"
 
     device = Mos(name, kind, oxide, activ, gates, sd, pads, strap=strap, columns=columns)
 
-    # implants, well and oxide
+    # implants and oxide
     hv = oxide == "hv"
     if kind == "pmos":
         gate_margin = rules.nm("pSD.i1" if hv else "pSD.i")
         device.implant = canvas.rect("pSD", activ.grown(rules.nm("pSD.c"), gate_margin))
-        device.well = activ.grown(rules.nm("NW.c1" if hv else "NW.c"))
     if hv:
         over_gate = rules.nm("TGO.c")
         device.oxide_box = activ.grown(max(rules.nm("TGO.a"), over_gate - end), over_gate)
@@ -192,7 +185,6 @@ def stretched(rules, box, area_rule, along):
     least = rules.nm2(area_rule)
     if box.width * box.height >= least:
         return box
-    grid = rules.grid
     if along == "x":
         need = rules.snap_up(int(-(-least // box.height)))
         grow = rules.snap_up(-(-(need - box.width) // 2))
@@ -242,18 +234,6 @@ def pitched(low, high, pitch, cut, around):
     return centres
 
 
-def contact(canvas, cx, cy, on="GatPoly"):
-    """A single Cont with its Metal1 pad and, on poly, a poly pad."""
-    rules = canvas.rules
-    cut = rules.nm("Cnt.a")
-    box = Box(cx - cut // 2, cy - cut // 2, cx + cut // 2, cy + cut // 2)
-    canvas.rect("Cont", box)
-    if on == "GatPoly":
-        canvas.rect("GatPoly", box.grown(rules.nm("Cnt.d")))
-    end = rules.nm("M1.c1")
-    return canvas.rect("Metal1", stretched(rules, box.grown(end), "M1.d", "x"))
-
-
 def via(canvas, level, cx, cy, lower=True, upper=True, along="y", area=False):
     """A Via1 (level 1) or Via2 (level 2) at (cx, cy).
 
@@ -267,7 +247,7 @@ def via(canvas, level, cx, cy, lower=True, upper=True, along="y", area=False):
     half = cut // 2
     box = canvas.rect(f"Via{level}", Box(cx - half, cy - half, cx - half + cut, cy - half + cut))
     lower_enclosure = (rules.nm("V1.c"), rules.nm("V1.c1")) if level == 1 else (rules.nm("Vn.c"), rules.nm("Vn.c1"))
-    upper_enclosure = (rules.nm("Mn.c"), rules.nm("Vn.c1"))
+    upper_enclosure = (rules.nm(f"M{level + 1}.c"), rules.nm(f"M{level + 1}.c1"))
     enclosures = {below: lower_enclosure, above: upper_enclosure}
     pads = []
     for metal, wanted in ((below, lower), (above, upper)):

@@ -15,16 +15,40 @@ class Rules:
     def __init__(self, data):
         self.kit = data["kit"]
         self.values = data["rules"]
+        self.decks = data["deck"]
         self.layers = {name: tuple(pair) for name, pair in data["layers"].items()}
         self.frame = data["frame"]
+        self.deck = {}
+        for deck, entries in self.decks.items():
+            for name, entry in entries.items():
+                if name in self.deck:
+                    raise RuleError(f"the table lists {name} under both the {self.deck[name][0]} and the {deck} deck")
+                self.deck[name] = (deck, entry)
         self.grid = self.nm("grid")
 
     def um(self, name):
-        """A rule's value in microns, by its deck name (NW_b1) or its document name (NW.b1)."""
-        key = name.replace(".", "_")
-        if key not in self.values:
-            raise RuleError(f"no rule {name} in the {self.kit} table")
-        value = self.values[key]
+        """A rule's value in microns, by the name that the main or maximal deck reports (M2.c1), by its
+        key in the kit's rule values (NW_b1), or by that key written with a dot (NW.b1)."""
+        deck, entry = self.deck.get(name, (None, None))
+        if entry is None:
+            value = self.values.get(name.replace(".", "_"))
+            if value is None:
+                raise RuleError(f"no rule {name} in the {self.kit} table")
+        elif "differs" in entry:
+            raise RuleError(f"rule {name} is {entry['value']} in the {deck} deck but {self.values.get(entry['differs'])} as {entry['differs']} in the kit's rule values")
+        elif "check" in entry:
+            raise RuleError(f"rule {name} states {entry['value']} but its check in the {deck} deck uses {entry['check']}")
+        elif "rule" in entry or "generic" in entry:
+            key = entry.get("rule", entry.get("generic"))
+            if key not in self.values:
+                raise RuleError(f"rule {name} stands for {key}, which the {self.kit} table does not hold")
+            value = self.values[key]
+        elif "value" in entry:
+            value = entry["value"]
+        elif "text" in entry:
+            value = entry["text"]
+        else:
+            raise RuleError(f"the table's entry for {name} names no rule, value or text ({entry})")
         if isinstance(value, str):
             raise RuleError(f"rule {name} has no number ({value})")
         return value

@@ -1,0 +1,4 @@
+source($input)
+report("main deck case", $report)
+
+# %include deck_main_absent.drc

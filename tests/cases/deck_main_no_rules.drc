@@ -1,0 +1,4 @@
+source($input)
+report("main deck case", $report)
+
+metal1 = polygons(8, 0)

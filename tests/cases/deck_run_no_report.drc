@@ -1,0 +1,2 @@
+source($input)
+polygons(8, 0).width(0.16.um)

@@ -1,0 +1,3 @@
+source($input)
+report("run case", $report)
+sleep(30)

@@ -1,0 +1,5 @@
+-> do
+    Metal2.ext_width(0.2.um)
+end.().output("M2.x", "Min. Metal2 width = 0.20")
+-> do
+    Metal2.ext_space(0.21.um)
