@@ -1,3 +1,4 @@
+# MOLT_LSCI_X1: written by molt/views/lef.py from the lsci topology
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -1,3 +1,4 @@
+# MOLT_LSHV_X1: written by molt/views/lef.py from the lshv topology
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -1,9 +1,10 @@
+# MOLT_TAPH: written by molt/views/lef.py from the taph topology
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
 MACRO MOLT_TAPH
-  CLASS CORE ;
+  CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;
   FOREIGN MOLT_TAPH 0 0 ;
   SIZE 6.72 BY 7.56 ;

@@ -1,3 +1,4 @@
+# DoubleSite: written by molt/views/lef.py from the frame of the rule table
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

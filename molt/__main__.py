@@ -22,9 +22,8 @@ def views(cell, rules):
     }
 
 
-def write(cell, rules, out):
-    canvas, texts = views(cell, rules)
-    for folder, suffix in (("gds", ".gds"), ("cdl", ".cdl"), ("lef", ".lef"), ("verilog", ".v")):
+def write(cell, canvas, texts, out):
+    for folder in ("gds", "cdl", "lef", "verilog"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     canvas.write(out / "gds" / f"{cell.name}.gds")
     (out / "cdl" / f"{cell.name}.cdl").write_text(texts["cdl"])
@@ -38,7 +37,7 @@ def main(argv=None):
     one = sub.add_parser("build", help="draw cells and write GDS, CDL, LEF and Verilog")
     one.add_argument("cells", nargs="*", help="library cells (default: all)")
     one.add_argument("--topology", help="a topology name, built at --drive instead of library cells")
-    one.add_argument("--drive", type=int, default=1)
+    one.add_argument("--drive", type=int, help="drive strength of --topology (default: the topology's smallest)")
     one.add_argument("--out", type=Path, default=Path("build"))
     args = parser.parse_args(argv)
 
@@ -52,8 +51,8 @@ def main(argv=None):
     except (TopologyError, LayoutError) as error:
         print(f"molt: {error}", file=sys.stderr)
         return 2
-    for cell, _ in drawn:
-        write(cell, rules, args.out)
+    for cell, (canvas, texts) in drawn:
+        write(cell, canvas, texts, args.out)
         print(f"molt: built {cell.name}")
     (args.out / "lef").mkdir(parents=True, exist_ok=True)
     (args.out / "lef" / "molt_site.lef").write_text(site_lef(frame(rules), SITE_NAME))

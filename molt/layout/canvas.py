@@ -64,12 +64,6 @@ class Box:
     def union(self, other):
         return Box(min(self.x1, other.x1), min(self.y1, other.y1), max(self.x2, other.x2), max(self.y2, other.y2))
 
-    def moved(self, dx, dy):
-        return Box(self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
-
-    def overlaps(self, other):
-        return self.x1 < other.x2 and other.x1 < self.x2 and self.y1 < other.y2 and other.y1 < self.y2
-
 
 def span(boxes):
     boxes = list(boxes)

@@ -28,7 +28,6 @@ class Frame:
     buried_to_row_well: int
     buried_to_n: int
     buried_to_p: int
-    generated_buried_inset: int
     bar_width: int
     bar_space: int
     row_well_bottom: int
@@ -105,7 +104,6 @@ def frame(rules):
         buried_to_row_well=buried_to_well,
         buried_to_n=rules.nm("NBL.e"),
         buried_to_p=rules.nm("NBL.f"),
-        generated_buried_inset=inset,
         bar_width=bar_width,
         bar_space=rules.nm("Mn.e"),
         row_well_bottom=rules.frame_nm("nwell_bottom_highest"),

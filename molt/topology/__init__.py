@@ -1,7 +1,7 @@
 """Topologies: the devices, nets and sizes of each cell, and the registry of cells the library builds."""
 
 import importlib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 MODELS = {
     ("nmos", "lv"): "sg13_lv_nmos",
@@ -55,7 +55,7 @@ class Cell:
     ports: list
     devices: list
     supplies: tuple = ()
-    notes: dict = field(default_factory=dict)
+    macro_class: str = "CORE"
 
     def device(self, name):
         for device in self.devices:
@@ -83,9 +83,13 @@ def topology(name):
     return importlib.import_module(TOPOLOGIES[name])
 
 
-def build(name, drive):
-    """The Cell of topology name at drive strength drive, or TopologyError if it cannot be built."""
+def build(name, drive=None):
+    """The Cell of topology name at drive strength drive, by default its smallest, or TopologyError if it cannot be built."""
     module = topology(name)
+    if not module.DRIVES:
+        raise TopologyError(f"topology '{name}' has no drives")
+    if drive is None:
+        drive = min(module.DRIVES)
     if drive not in module.DRIVES:
         raise TopologyError(f"topology '{name}' has no drive {drive}; it builds {', '.join(map(str, sorted(module.DRIVES)))}")
     return module.cell(drive)

@@ -26,10 +26,15 @@ DRIVES = {
         "keeper_n": (150, 2000, 1),
         "output_n": (1000, 130, 2),
         "output_p": (2000, 130, 1),
-        # metal capacitors in fF: Cup, across each nMOS cascode, across each pMOS cascode
+        # metal capacitors in fF: a first guess from in_b to nl3, drawn only until the committed sizing has the
+        # cell, then the targets across each nMOS cascode and across each pMOS cascode
         "capacitors": (30, 40, 20),
     },
 }
+
+
+# The wiring joins each device's source and drain columns as drawn, so every device keeps these finger counts.
+DRAWN_FINGERS = {"MN_I2": 2}
 
 
 def cell(drive):
@@ -60,14 +65,12 @@ def cell(drive):
     ]
     ports = [Port("A", "INPUT"), Port("Y", "OUTPUT"), Port("VDD", "INOUT", "POWER"), Port("VDDH", "INOUT", "POWER"),
              Port("VSS", "INOUT", "GROUND")]
-    cup, across_n, across_p = size["capacitors"]
-    return Cell(f"MOLT_LSCI_X{drive}", "lsci", drive, "A", ports, devices, supplies=("VDDH",),
-                notes={"cup_ff": cup, "across_n_ff": across_n, "across_p_ff": across_p})
+    return Cell(f"MOLT_LSCI_X{drive}", "lsci", drive, "A", ports, devices, supplies=("VDDH",))
 
 
 def draw(cell, rules):
     from ..layout.canvas import Box, Canvas, LayoutError
-    from ..layout.devices import activ_length, gate_reach, mos, stack, strap_reach, tie, via, wire
+    from ..layout.devices import mos, stack, tie, via, wire
     from ..layout.frame import draw_frame, frame
     from ..layout.mom import mom_chain
 
@@ -75,7 +78,10 @@ def draw(cell, rules):
     fr = frame(rules)
     canvas = Canvas(rules, cell.name)
     part = {device.name: device for device in cell.devices}
-    size = DRIVES[cell.drive]
+    for device in cell.devices:
+        drawn = DRAWN_FINGERS.get(device.name, 1)
+        if device.fingers != drawn:
+            raise LayoutError(f"{cell.name}: the layout draws {device.name} with {drawn} finger(s), not the {device.fingers} of the drive table")
     cut = n("Cnt.a")
     rail_half = fr.rail_width // 2
     strip_drop = n("Cnt.c") - n("M1.c1")
@@ -83,7 +89,6 @@ def draw(cell, rules):
     high_band = fr.middle + rail_half + n("M1.b")
     tie_reach = rules.reach_nm("Activ.drawing")[3]
     tie_implant = tie_reach + n("pSD.c1")
-    pad_reach = gate_reach(rules)
     m2 = n("Mn.a")
     via_reach = n("V1.a") // 2 + n("Vn.c1")
 
@@ -114,7 +119,7 @@ def draw(cell, rules):
     if y_p + mp_i1.width + n("pSD.i") > fr.implant_band[1]:
         raise LayoutError(f"{cell.name}: I1's pMOS is wider than the kit's implant band")
 
-    # A drives I1 and the left ladder's foot: two nMOS fingers and two pMOS sharing their sources
+    # A drives I1 and the left ladder's foot: MN_I1 and ML1 as the two gates of one diffusion, two pMOS sharing their sources
     low_n = mos(canvas, "MN_I1", "nmos", "lv", mn_i1.width, mn_i1.length, 2, x_in, y_n, gate_side=None)
     low_p = mos(canvas, "MP_I1", "pmos", "lv", mp_i1.width, mp_i1.length, 1, x_in, y_p, gate_side=None)
     pre_l = mos(canvas, "MLP", "pmos", "lv", mlp.width, mlp.length, 1, x_in + (low_n.columns[1] - low_n.columns[0]), y_p,
@@ -176,7 +181,6 @@ def draw(cell, rules):
     bottom_n = high_band - strip_drop
     casc_l = mos(canvas, "ML2", "nmos", "lv", *dims(ml2), x_c, top_n - ml2.finger_width, gate_side="top")
     casc_r = mos(canvas, "MR2", "nmos", "lv", *dims(mr2), x_c, bottom_n, gate_side="bottom", cuts=[])
-    nl1_join = nl1_bar.y1 + ml2.finger_width // 2
     canvas.rect("Metal1", Box(nl1_bar.x1, casc_l.sd[0].y1, casc_l.sd[0].x2, casc_l.sd[0].y1 + n("M1.a")))
     canvas.rect("Metal1", Box(nr1_bar.x1, casc_r.sd[0].y2 - n("M1.a"), casc_r.sd[0].x2, casc_r.sd[0].y2))
 
@@ -270,8 +274,7 @@ def draw(cell, rules):
     for strip in (clamp_r.sd[0],):
         canvas.rect("Metal1", Box(strip.x1, fr.middle, strip.x2, strip.y2))
     canvas.rect("Metal1", Box(iso_tap.x1 + n("Cnt.c") - n("M1.c1"), fr.middle, iso_tap.x2 - n("Cnt.c") + n("M1.c1"), iso_tap.y2 - n("Cnt.c") + n("M1.c1")))
-    for strip in (casc_l.sd[0], casc_r.sd[0]):
-        pass
+
     # VDDH: keeper and output sources joined on Metal1, each island tie bridged to them, one column up to the bar
     join_low = canvas.rect("Metal1", Box(keep_l.sd[1].x1, join_low_y, out_p.sd[0].x2, join_low_y + via_pad))
     join_high = canvas.rect("Metal1", Box(keep_r.sd[1].x1, join_high_y, tap_high.cx + cut // 2 + n("M1.c1"), join_high_y + via_pad))
@@ -377,8 +380,9 @@ def capacitor_lengths(cell, rules, height):
             sized = tomllib.load(handle).get(cell.name)
         if sized:
             return {key: sized[key] for key in ("cup_half", "across_n", "across_p")}
-    cup, across_n, across_p = DRIVES[cell.drive]["capacitors"]
+    coupling_guess, across_n, across_p = DRIVES[cell.drive]["capacitors"]
+
     def length(capacitance):
         return round(capacitance / FIRST_GUESS_FF_PER_UM2 * NM_PER_UM ** 2 / height)
 
-    return {"cup_half": length(cup / 2), "across_n": length(across_n), "across_p": length(across_p)}
+    return {"cup_half": length(coupling_guess / 2), "across_n": length(across_n), "across_p": length(across_p)}

@@ -47,7 +47,7 @@ def cell(drive):
 
 def draw(cell, rules):
     from ..layout.canvas import Box, Canvas, LayoutError
-    from ..layout.devices import activ_length, gate_reach, geometry, mos, strap_reach, tie, via, wire as metal_path
+    from ..layout.devices import gate_reach, geometry, mos, strap_reach, tie, via, wire as metal_path
     from ..layout.frame import draw_frame, frame
 
     def metal2(points):

@@ -3,7 +3,7 @@ decoupling, both Metal3 supply tracks and a Metal2 strap of each high supply."""
 
 from . import Cell, Device, Port
 
-DRIVES = {0: {"decap": (1420, 1200, 1), "sites": 14}}
+DRIVES = {0: {"decap": (1420, 1200, 1)}}
 
 
 def cell(drive):
@@ -12,7 +12,26 @@ def cell(drive):
                for name in ("MC_LOW", "MC_HIGH")]
     ports = [Port("VDD", "INOUT", "POWER"), Port("VDDH", "INOUT", "POWER"), Port("VDDIO", "INOUT", "POWER"),
              Port("VSS", "INOUT", "GROUND")]
-    return Cell("MOLT_TAPH", "taph", drive, "", ports, devices, supplies=("VDDH", "VDDIO"))
+    return Cell("MOLT_TAPH", "taph", drive, "", ports, devices, supplies=("VDDH", "VDDIO"), macro_class="CORE WELLTAP")
+
+
+def sites(cell, rules):
+    """The least width in sites that holds the island with its ties and decoupling gates between the frame's side margins.
+
+    Each side margin also holds a Metal2 supply strap at its middle, which keeps the wide-metal space to either side."""
+    from ..layout.canvas import LayoutError
+    from ..layout.devices import activ_length
+    from ..layout.frame import frame
+
+    n = rules.nm
+    fr = frame(rules)
+    if fr.bar_width + 2 * fr.bar_space > fr.high_well_side:
+        raise LayoutError(f"{cell.name}: a supply strap does not fit the frame's side margin")
+    gates = max(activ_length(rules, "lv", device.length, device.fingers, device.finger_width) + 2 * n("NW.c")
+                for device in (cell.device("MC_LOW"), cell.device("MC_HIGH")))
+    ties = n("Cnt.a") + 2 * n("Cnt.c") + 2 * n("NW.e")
+    island = max(gates, ties)
+    return -(-(island + 2 * fr.high_well_side) // fr.site_width)
 
 
 def draw(cell, rules):
@@ -23,10 +42,8 @@ def draw(cell, rules):
     n = rules.nm
     fr = frame(rules)
     canvas = Canvas(rules, cell.name)
-    sites = DRIVES[cell.drive]["sites"]
-    width = fr.width(sites)
-    rail_half = fr.rail_width // 2
-    strip_drop = n("Cnt.c") - n("M1.c1")
+    width_sites = sites(cell, rules)
+    width = fr.width(width_sites)
     cut = n("Cnt.a")
 
     # island
@@ -43,7 +60,7 @@ def draw(cell, rules):
     # decoupling gates, their straps toward the VDD rail
     low, high = cell.device("MC_LOW"), cell.device("MC_HIGH")
     length = activ_length(rules, "lv", low.length, low.fingers)
-    x = island.cx - length // 2
+    x = rules.snap_down(island.cx - length // 2)
     if x < island.x1 + n("NW.c"):
         raise LayoutError(f"{cell.name}: the decoupling gate is wider than the island")
     y_low = taps[0].y2 + n("pSD.d1") + n("pSD.i")
@@ -65,7 +82,7 @@ def draw(cell, rules):
         tie_metal.append(canvas.rect("Metal1", Box(band.x1 + n("Cnt.c") - n("M1.c1"), band.cy - cut // 2, band.x2 - n("Cnt.c") + n("M1.c1"), band.cy + cut // 2)))
 
     # frame and supply straps
-    rails, bars = draw_frame(canvas, fr, sites, supplies=("VDDH", "VDDIO"))
+    _, bars = draw_frame(canvas, fr, width_sites, supplies=("VDDH", "VDDIO"))
     strap = fr.bar_width
     vddio_x = fr.high_well_side // 2
     vddh_x = width - fr.high_well_side // 2

@@ -1,9 +1,8 @@
 """LEF abstracts written from a drawn cell: pins are the metal joined to each label, the rest is obstruction."""
 
-from ..layout.canvas import Box
-
 METALS = ["Metal1", "Metal2", "Metal3"]
 CUTS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
+MACRO_CLASSES = ["CORE"] + [f"CORE {kind}" for kind in ("FEEDTHRU", "TIEHIGH", "TIELOW", "SPACER", "ANTENNACELL", "WELLTAP")]
 
 
 def microns(value):
@@ -66,11 +65,13 @@ def unique(boxes):
 
 
 def lef(cell, canvas, site):
+    if cell.macro_class not in MACRO_CLASSES:
+        raise ValueError(f"{cell.name}: no LEF macro class '{cell.macro_class}' for a core cell")
     owner = metal_nets(canvas)
     outline = canvas.boundary
     lines = [
         f"MACRO {cell.name}",
-        "  CLASS CORE ;",
+        f"  CLASS {cell.macro_class} ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {cell.name} 0 0 ;",
         f"  SIZE {microns(outline.width)} BY {microns(outline.height)} ;",
@@ -102,12 +103,12 @@ def lef(cell, canvas, site):
     return "\n".join(lines)
 
 
-def header():
-    return "VERSION 5.7 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
+def header(origin):
+    return f"# {origin}\nVERSION 5.7 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
 
 
 def site_lef(frame, name):
-    return header() + "\n".join([
+    return header(f"{name}: written by molt/views/lef.py from the frame of the rule table") + "\n".join([
         f"SITE {name}",
         "  CLASS CORE ;",
         "  SYMMETRY Y ;",
@@ -120,4 +121,5 @@ def site_lef(frame, name):
 
 
 def cell_lef(cell, canvas, site):
-    return header() + lef(cell, canvas, site) + "END LIBRARY\n"
+    origin = f"{cell.name}: written by molt/views/lef.py from the {cell.topology} topology"
+    return header(origin) + lef(cell, canvas, site) + "END LIBRARY\n"
