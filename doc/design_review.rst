@@ -83,7 +83,7 @@ Findings of the plan's review
      - medium
      - dV is computed as VDD x Cup / (Cup + Cpar).
      - The fault ``cup_deleted``, which draws Cup without fingers and fails
-       ``lsci_dv_margin_rise``, and the bench test that gives 0 V for Cup = 0.
+       ``lsci_dv_margin_rise``, and the bench tests that refuse Cup = 0.
    * - 10
      - About 1,800 ngspice runs for the full library take 15 to 54 minutes on two cores.
      - medium
@@ -154,3 +154,94 @@ Cases raised since
      - The toggle runs also bind at VDDH minus VDD of 1.32 V.
      - The rows ``lsci_stress_window_*``. The drain-source row misses by up to 0.082 V and
        is listed in ``signoff/pending``.
+
+Cases of the first code review
+------------------------------
+
+The first review of the code read the sources and fed the measurements altered inputs. Each
+case below has a test in ``tests/`` that failed on the code before its fix and passes after
+it, except cases 7, 10 and 11, which are views and documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - case
+     - failing case
+     - fix
+     - test
+   * - 1
+     - The Cpar reduction dropped a ladder net that the extraction did not name and counted
+       its capacitance to nl3 as fixed wiring (5 fF became 10 fF, with no error).
+     - Every floating ladder net (nl1, nl2, nr1, nr2, nr3) must be in the extraction and
+       must carry its op-point capacitances, or the measurement fails.
+     - ``test_unlabelled_ladder_net_is_refused_by_hand`` and its neighbours in
+       ``tests/test_lsci_benches.py``, with ``tests/cases/lsci_ladder_anonymous.spice``.
+   * - 2
+     - The dV agreement figure was 0% when the formula and the step both gave 0 V.
+     - The dV benches refuse Cup = 0 and a step of 0 V or away from switching. The
+       relative error is taken against the simulated step itself, with no floor.
+     - ``test_dv_refuses_cup_of_zero``, ``test_divider_refuses`` and
+       ``test_relative_error_refuses_a_step_of_zero_or_away_from_switching``.
+   * - 3
+     - The stress bench read no device inside a subcircuit of the netlist, so two short
+       thick-oxide devices of a probe went unjudged.
+     - Subcircuits of the netlist are expanded with hierarchical names. An unknown
+       subcircuit, an unrated kit device and an element line of any other kind are refused.
+     - ``test_short_thick_oxide_device_inside_a_subcircuit_is_refused``,
+       ``test_nested_divider_peaks_by_hand`` and ``test_subcircuit_failures`` in
+       ``tests/test_stress.py``.
+   * - 4
+     - The decoupling pMOS of MOLT_TAPH had no stress row, and MOLT_LSHV_X1 lacked the
+       power-down, slow-edge and extreme-load runs.
+     - Supply-only scenarios (tracking ramps, both window edges) for cells without an
+       input, the rows ``taph_stress_ds`` and ``taph_stress_gate``, and the four scenarios
+       added to ``lshv_stress``.
+     - ``test_tap_scenarios_by_hand``, ``test_tap_deck_drives_every_supply_and_no_input``
+       and ``test_lshv_has_the_scenarios_of_lsci_outside_the_window``.
+   * - 5
+     - Stress reports named extracted devices (X10 where the cell has ML4).
+     - Extracted devices are matched to the CDL by model, gate, bulk, length, width and the
+       pair of drain and source nets. A device without a certain match keeps its extracted
+       name with a note.
+     - ``test_extracted_devices_take_schematic_names`` and
+       ``test_uncertain_names_keep_the_extracted_name``, each in both orders.
+   * - 6
+     - 145 of the 272 rule names of the kit's maximal deck had no entry of their own in
+       the rule table, and the via helper took the upper metal's endcap from the lower
+       metal's rule.
+     - The generator runs both of the kit's DRC decks on a probe layout, reads every rule
+       name from the report, and maps each to its own entry, a generic entry with the same
+       number, a value read from the deck, or the rule's text. The via helper uses
+       M(n+1).c1. The drawn layouts are unchanged.
+     - ``test_every_rule_of_the_maximal_deck_has_an_entry`` and
+       ``test_every_rule_that_the_main_deck_reports_has_an_entry``
+       in ``tests/test_rules.py``.
+   * - 7
+     - MOLT_TAPH was ``CLASS CORE`` with a typed width of 14 sites, and LEF files had no
+       first line naming their generator.
+     - ``CLASS CORE WELLTAP``, a width derived from the island, its decoupling gate and the
+       frame margins (14 sites), and a "written by" line in every LEF.
+     - The tap and LEF tests in ``tests/test_build.py``.
+   * - 8
+     - ngspice ran two threads with OMP_NUM_THREADS=1 alone.
+     - Every deck and deck writer carries ``set num_threads=1``.
+     - ``test_committed_decks_run_on_one_thread``, ``test_bench_decks_run_on_one_thread``
+       and ``test_deck_runs_ngspice_on_one_thread``.
+   * - 9
+     - Dead code, a Cup value that nothing read, and an I1 layout that ignored the drive
+       table's finger count.
+     - The dead names are removed, and the LSCI layout refuses a drive table whose finger
+       counts differ from what it draws.
+     - The finger-count refusals in ``tests/test_build.py``.
+   * - 10
+     - The README's example build of the tap was refused, and it did not say which tests
+       need which tool.
+     - The default drive is the topology's smallest, and the README has a table of the
+       tools that the tests need.
+     - The default-drive tests in ``tests/test_build.py``.
+   * - 11
+     - The locked limits gained an area goal for MOLT_LSCI_X1 (at most 150 um2).
+     - The locked file is copied unchanged. The goal stands in ``signoff/pending`` until the
+       redesigned cell meets it.
+     - signoff's lock and goals checks.

@@ -127,7 +127,7 @@ Capacitors
 ----------
 
 The capacitors are interdigitated Metal1 and Metal2 fingers in two chains, one in each half
-row, beyond the VDDH island. Their finger lengths are written by ``python -m
+row, beyond the VDDH island. Their finger lengths are written by ``.venv/bin/python -m
 molt.char.cup`` into ``molt/topology/lsci_sizing.toml``, which is committed with its
 generator. The values below are from the last extraction in that file's record.
 
@@ -159,7 +159,7 @@ nodes nl1, nl2, nr1, nr2 and nr3. No device moves charge during a 0.1 ps step, s
 nodes keep their charge, and the sizing reduces them together through their own
 capacitance. The sizing runs extract, simulate and rescale the lengths. The committed
 lengths came from two such runs after the capacitors across the cascodes were raised to
-40 fF and 20 fF, and ``python -m molt.char.cup --check`` puts every capacitor within 0.5%
+40 fF and 20 fF, and ``.venv/bin/python -m molt.char.cup --check`` puts every capacitor within 0.5%
 of its target.
 
 Layout
