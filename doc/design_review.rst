@@ -245,3 +245,118 @@ it, except cases 7, 10 and 11, which are views and documents.
      - The locked file is copied unchanged. The goal stands in ``signoff/pending`` until the
        redesigned cell meets it.
      - signoff's lock and goals checks.
+
+Findings of the revised plan
+----------------------------
+
+The revised plan drops the weak keepers of the first MOLT_LSCI_X1. Its review found the
+items below, and the redesigned cell takes each fix. The rows named in the last column run
+on the extracted netlist in ``signoff/molt.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - item
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - 13
+     - Without a precharged foot the clamp never releases, and nl3 sticks at 1.1 to 1.4 V
+       with up to 0.8 mA from VDDH.
+     - critical
+     - MLP and MRP precharge nl1 and nr1 to VDD, gated by the early stage of each foot.
+     - ``lsci_held_rest``, ``lsci_held_vddh_current``, ``lsci_held_power`` and signoff's
+       logic check at typ, slow, sf and fs.
+   * - 14
+     - After turn-off the nMOS cascode holds VDDH - VDD + Vtn until nl1 creeps up.
+     - high
+     - The same precharge.
+     - ``lsci_stress_toggle_*`` with the 20 MHz run at 2.5 ns edges, ``lsci_stress_window_*``
+       and ``lsci_stress_fast_supplies_*``.
+   * - 15
+     - A MOS coupler holds VDDH minus the dip, up to 2.17 V across its oxide.
+     - high
+     - Every coupler is drawn in metal.
+     - The stress rows, which read every MOS device of the extraction.
+   * - 16
+     - With 2.5 ns input edges the kick of an unbuffered first stage fades before the foot
+       turns on.
+     - high
+     - D1 and D2 drive the couplers after two and three stages of the chain, and each foot
+       is a NAND of an early and a late stage, so that it turns on after its kick and off
+       before the kick the other way.
+     - ``lsci_stress_toggle_*`` at 2.5 ns edges.
+   * - 17
+     - The coupler-removed run breaks the stress rule on every turn-on.
+     - medium
+     - The coupler-removed run is functional only. A lost coupler is the Cup-deleted fault.
+     - ``lsci_static_*``, which remove all six couplers, and the fault ``cup_deleted``.
+
+The plan's items 1, 3 and 5 are covered in the redesigned cell by ``lsci_stress_ramps_*``,
+``lsci_stress_static_*`` and ``lsci_power_up_*`` (item 1), by ``lsci_static_*`` with all
+couplers removed (item 3), and by ``lsci_dv_agreement`` and ``lsci_dv_margin_*`` (item 5).
+
+Review of the chosen topology
+-----------------------------
+
+The topology chosen by the schematic study in ``studies/lsci`` (candidate ``shared``) was
+given to one reviewer with the requirements only. The reviewer simulated the schematic with
+2 fF and 4 fF of wiring per net at the kit's corners. The findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - VDDH ramping up 1.32 V ahead of VDD, inside the window's upper limit, puts 1.71 to
+       1.83 V across ML2 or MR2 for about 0.2 us while VDD passes 0.45 to 0.75 V, because
+       the cascode gates sit at VDD.
+     - high
+     - None in this design. The plan's window requires VDD on whenever VDDH is on, which a
+       ramp with VDDH ahead meets only in part.
+     - ``lsci_stress_supply_lead_*``, listed in ``signoff/pending`` while it misses.
+   * - R2
+     - Pulses of 70 to 105 ps on A at the window's upper edge kick nr3 below VDD on their
+       falling edge, and MP_I2 reaches 1.508 V drain-source (1.52 V with wiring doubled).
+     - medium
+     - None yet. The pulses are a stress run of their own on the extraction, which shows
+       whether the final sizes keep nr3 within the limit.
+     - ``lsci_stress_pulses_*``.
+   * - R3
+     - MN_D3 reaches 1.497 V drain-source at the fast supplies, because d3 overshoots VDD
+       when d2 rises.
+     - low
+     - D3 is widened to 0.81/1.28 um in the drawn cell.
+     - ``lsci_stress_fast_supplies_ds``.
+   * - R4
+     - At the window's upper edge the margin of MP_I2 shrinks by 70 mV with the wiring
+       doubled, for the cause of R2.
+     - low
+     - As R2.
+     - ``lsci_stress_window_*`` on the extraction.
+   * - R5
+     - Ramping VDDH down to the window's lower edge leaves nl3, nr3 and Y above VDDH, which
+       forward-biases the drains of ML4, MP_I2 and MP_I3 by up to 0.7 V. Stress stays at
+       most 1.32 V.
+     - low
+     - None. The requirements set no junction limit.
+     - ``lsci_stress_static_*`` for the stress. The junction is not judged.
+   * - R6
+     - With the couplers removed, ML2 reaches 1.93 to 2.13 V, so stress depends on the kicks
+       arriving.
+     - info
+     - As item 17.
+     - ``lsci_static_*`` and the fault ``cup_deleted``.
+
+The reviewer also ran, and found within their limits, the logic and delays at 20 ps, 50 ps
+and 2.5 ns input edges with 1 fF to 0.3 pF at tt, ss, sf, fs and the fast supplies, the
+rest levels, the recovery from a forced wrong state, tracking ramps, VDD leading VDDH by
+0.3 V, the static holds and the dV agreement. The reviewer did not run the full sweep of the
+couplers at plus and minus 20%, mismatch, or the VDDH-first ramp at sf and fs.

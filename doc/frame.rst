@@ -49,8 +49,8 @@ Cell widths
      - 14
      - 6.72
    * - MOLT_LSCI_X1
-     - 88
-     - 42.24
+     - 65
+     - 31.20
 
 High NWell
 ----------
@@ -159,13 +159,15 @@ those of the committed LEF abstracts.
    * - MOLT_TAPH
      - VDDH, VDDIO
      - Metal2, Metal3
-     - Metal2 straps over the full height
+     - Metal2 straps over the height, stopping half the wide-metal space short of the top
+       and bottom edges
    * - MOLT_LSCI_X1
      - A
      - Metal1
-     - a pad between the nMOS and pMOS rows of the input stage, on the poly that joins the
-       gates of MN_I1, ML1, MP_I1 and MLP
+     - a pad between the nMOS and pMOS rows of the lower half, on the strap that joins the
+       gates of MN_I1 and MP_I1
    * - MOLT_LSCI_X1
      - Y
-     - Metal1, Metal2
-     - drain strip of MP_I2, joined on Metal2 to the drain of MN_I2
+     - Metal1
+     - drain strips of MN_I3 and MP_I3, each under a Metal2 column free of other nets from
+       the bottom edge to the top

@@ -4,20 +4,27 @@ MOLT_LSCI_X1
 MOLT_LSCI_X1 shifts a signal from the VDD domain (1.2 V) to the VDD..VDDH domain, where
 VDDH is twice VDD, with Y = A. It uses thin-oxide devices only. It is the improved cascoded
 shifter of "A High Speed, Low Voltage to High Voltage Level Shifter in Standard 1.2V
-0.13um CMOS" (Fig. 4 and section III), re-sized for sg13_lv_nmos and sg13_lv_pmos. That
-paper is called the reference paper below.
+0.13um CMOS" (Fig. 4 and section III), called the reference paper below, re-sized for
+sg13_lv_nmos and sg13_lv_pmos and extended so that every device stays within its ratings.
 
-An inverter I1 on VDD makes in_b, the complement of A. Each side has a ladder of the paper's
-Fig. 2: an input nMOS (ML1, MR1), an nMOS cascode with its gate at VDD (ML2, MR2) and a pMOS
-cascode with its gate at VDD (ML3, MR3). The top nodes nl3 and nr3 swing between VDD and
-VDDH and form a latch: weak cross-coupled pMOS keepers ML4 and MR4 to VDDH and weak nMOS
-clamps MLC and MRC to VDD. The inverter I2 between VDD and VDDH drives Y from nl3.
+An input chain of four inverters runs in the VDD domain. I1 drives in_b from A, and D1, D2
+and D3 follow with d1, d2 and d3. Each side has the ladder of the reference paper's Fig. 2:
+a foot, an nMOS cascode ML2 (MR2) and a pMOS cascode ML3 (MR3), both cascodes with their
+gates on VDD. The foot is a NAND of an early and a late stage of the chain. The left foot is
+ML0 (gate d1) under ML1 (gate d3), the right foot MR0 (gate in_b) under MR1 (gate d2). A
+pMOS gated by the early stage (MLP, MRP) precharges nl1 or nr1 to VDD while its ladder is
+off.
 
-Cup couples in_b to nl3, so that every edge of A kicks nl3 past I2's threshold before the
-ladder has finished. A pMOS (MLP, MRP) precharges the foot of each nMOS cascode to VDD while
-its ladder is off, and metal capacitors across each cascode share the fast part of every
-edge between its two terminals. Cup and the capacitors across the cascodes are drawn in
-metal and appear only in the extracted netlist, not in the CDL.
+A pMOS clamp MLK (MRK) runs from nl3 (nr3) to VDD with its gate on nl2 (nr2) and its body on
+nl3 (nr3). It holds the top node at VDD while its ladder is on. ML3 shares the clamp's NWell,
+so its body is on nl3 as well. I2, between VDD and VDDH, takes nl3 and drives nr3, which is
+the top of the right ladder and the gate of ML4, as in the reference paper's Fig. 4. I2's
+pMOS stands where that figure has MR4. A separate inverter I3 drives Y from nl3, so that the
+output load stays off the ladders.
+
+Six metal couplers kick the ladder nodes ahead of the feet. D2 drives CL1, CL2 and CL3 onto
+nl1, nl2 and nl3, and D1 drives CR1, CR2 and CR3 onto nr1, nr2 and nr3. CL3 is the reference
+paper's Cup. The couplers appear in the extracted netlist only, not in the CDL.
 
 Ports
 -----
@@ -36,7 +43,7 @@ Ports
    * - Y
      - output
      - VDD..VDDH
-     - Metal1 and Metal2
+     - Metal1
    * - VDD
      - supply
      - 1.2 V
@@ -44,7 +51,7 @@ Ports
    * - VDDH
      - supply
      - 2.4 V
-     - Metal3 bar on the middle, Metal1 and Metal2 in the cell
+     - Metal3 bar on the middle
    * - VSS
      - ground
      - 0 V
@@ -56,121 +63,142 @@ also while the supplies ramp.
 Devices
 -------
 
+Every device has L = 0.13 um. The table is the drive table of ``molt/topology/lsci.py``,
+and the layout refuses a finger count other than the one it draws.
+
 .. list-table::
    :header-rows: 1
 
    * - device
-     - model
+     - drain, gate, source, body
      - W (um)
-     - L (um)
      - fingers
-     - body
    * - MN_I1, MP_I1
-     - sg13_lv_nmos, sg13_lv_pmos
-     - 0.90, 1.00
-     - 0.13
-     - 1
-     - VSS, VDD
-   * - ML1, MR1
-     - sg13_lv_nmos
-     - 0.90
-     - 0.13
-     - 1
-     - VSS
-   * - MLP, MRP
-     - sg13_lv_pmos
-     - 1.00
-     - 0.13
-     - 1
-     - VDD
-   * - ML2, MR2
-     - sg13_lv_nmos
-     - 2.00
-     - 0.13
-     - 1
-     - VSS
-   * - ML3, MR3
-     - sg13_lv_pmos
-     - 2.00
-     - 0.13
-     - 1
-     - VDDH
-   * - ML4, MR4
-     - sg13_lv_pmos
-     - 0.30
-     - 1.00
-     - 1
-     - VDDH
-   * - MLC, MRC
-     - sg13_lv_nmos
-     - 0.15
-     - 2.00
-     - 1
-     - isolated PWell at VDD
-   * - MN_I2
-     - sg13_lv_nmos
-     - 0.50
-     - 0.13
+     - in_b, A, VSS or VDD, VSS or VDD
+     - 1.08, 1.73
      - 2
-     - isolated PWell at VDD
-   * - MP_I2
-     - sg13_lv_pmos
-     - 2.00
-     - 0.13
+   * - MN_D1, MP_D1
+     - d1, in_b, VSS or VDD, VSS or VDD
+     - 2.00, 3.20
+     - 4
+   * - MN_D2, MP_D2
+     - d2, d1, VSS or VDD, VSS or VDD
+     - 1.85, 2.96
+     - 2
+   * - MN_D3, MP_D3
+     - d3, d2, VSS or VDD, VSS or VDD
+     - 0.81, 1.28
      - 1
-     - VDDH
+   * - ML0, MR0
+     - nl0, d1, VSS, VSS and nr0, in_b, VSS, VSS
+     - 0.81
+     - 1
+   * - ML1, MR1
+     - nl1, d3, nl0, VSS and nr1, d2, nr0, VSS
+     - 0.81
+     - 1
+   * - MLP, MRP
+     - nl1, d1, VDD, VDD and nr1, in_b, VDD, VDD
+     - 1.48
+     - 1
+   * - ML2, MR2
+     - nl2, VDD, nl1, VSS and nr2, VDD, nr1, VSS
+     - 0.60
+     - 1
+   * - ML3, MR3
+     - nl2, VDD, nl3, nl3 and nr2, VDD, nr3, nr3
+     - 0.30
+     - 1
+   * - MLK
+     - VDD, nl2, nl3, nl3
+     - 0.24
+     - 1
+   * - MRK
+     - VDD, nr2, nr3, nr3
+     - 0.40
+     - 1
+   * - ML4
+     - nl3, nr3, VDDH, VDDH
+     - 0.33
+     - 1
+   * - MN_I2
+     - nr3, nl3, VDD, isolated PWell at VDD
+     - 0.15
+     - 1
+   * - MP_I2
+     - nr3, nl3, VDDH, VDDH
+     - 0.59
+     - 1
+   * - MN_I3
+     - Y, nl3, VDD, isolated PWell at VDD
+     - 0.99
+     - 1
+   * - MP_I3
+     - Y, nl3, VDDH, VDDH
+     - 1.97
+     - 1
 
-The sources of MLC, MRC and MN_I2 sit at VDD, so these three devices share an isolated
-PWell tied to VDD.
+These are the sizes of the study's ``shared`` candidate before its last search, with D3
+widened from 0.60/0.95 um, which kept MN_D3 within its drain-source limit at the fast
+supplies. The study's last search moved the input chain, the feet and the cascodes to other
+sizes, which this layout cannot take without a new floor plan of its input rows.
 
-Capacitors
-----------
+The cell has four NWell nets. The row well at VDD holds the pMOS of the input chain, MLP and
+MRP. The well at nl3 holds ML3 and MLK, and the well at nr3 holds MR3 and MRK. The VDDH
+island holds ML4, MP_I2 and MP_I3 and, on drawn nBuLay with an NWell ring, the isolated
+PWell at VDD with MN_I2 and MN_I3.
 
-The capacitors are interdigitated Metal1 and Metal2 fingers in two chains, one in each half
-row, beyond the VDDH island. Their finger lengths are written by ``.venv/bin/python -m
-molt.char.cup`` into ``molt/topology/lsci_sizing.toml``, which is committed with its
-generator. The values below are from the last extraction in that file's record.
+Couplers
+--------
+
+Each coupler is a set of interdigitated fingers on Metal1, Metal2 and Metal3 at each layer's
+least width and space, laid in rows around the metal that the devices need. The extracted
+values are from ``signoff run signoff/molt.toml`` with the first-guess finger lengths, which
+the cell draws until ``molt/topology/lsci_sizing.toml`` holds a sizing of it.
 
 .. list-table::
    :header-rows: 1
 
-   * - capacitor
+   * - coupler
      - nets
      - target (fF)
      - extracted (fF)
-   * - Cup, two halves
-     - in_b, nl3
-     - 50.58
-     - 51.58
-   * - across ML2, MR2
-     - nl1, nl2 and nr1, nr2
-     - 40.00
-     - 39.94, 39.89
-   * - across ML3, MR3
-     - nl2, nl3 and nr2, nr3
-     - 20.00
-     - 19.92, 19.99
+   * - CL1
+     - d2, nl1
+     - 1.5
+     - 0.59
+   * - CL2
+     - d2, nl2
+     - 29.5
+     - 31.52
+   * - CL3 (Cup)
+     - d2, nl3
+     - 40.0
+     - 39.82
+   * - CR1
+     - d1, nr1
+     - 2.7
+     - 2.11
+   * - CR2
+     - d1, nr2
+     - 16.2
+     - 14.38
+   * - CR3
+     - d1, nr3
+     - 29.6
+     - 25.26
 
-Cup is sized from the reference paper's equation 1, dV = VDD x Cup / (Cup + Cpar), so that
-nl3's step exceeds the distance from either rest of nl3 to I2's threshold by 0.1 V at the
-typical corner (25 C) and at the slow corner (125 C). Cpar is nl3's capacitance to the held
-nets, the op-point capacitance of the device terminals on nl3, and the share of the ladder
-nodes nl1, nl2, nr1, nr2 and nr3. No device moves charge during a 0.1 ps step, so those
-nodes keep their charge, and the sizing reduces them together through their own
-capacitance. The sizing runs extract, simulate and rescale the lengths. The committed
-lengths came from two such runs after the capacitors across the cascodes were raised to
-40 fF and 20 fF, and ``.venv/bin/python -m molt.char.cup --check`` puts every capacitor within 0.5%
-of its target.
+The targets are the drive table's. ``.venv/bin/python -m molt.char.cup`` extracts the cell,
+scales each coupler's finger length to its target, and sizes CL3 to the larger of its target
+and the dV requirement below. It writes the lengths into ``molt/topology/lsci_sizing.toml``,
+which is committed with its generator, and ``--check`` compares a fresh extraction with the
+targets.
 
-Layout
-------
-
-The cell is 88 sites (42.24 um) wide and 7.56 um high, 319.33 um2. The VDDH island holds
-ML3, MR3, ML4, MR4 and MP_I2, with its ntaps bridged to the VDDH sources, and keeps the
-margins of the frame. Inside the island the isolated PWell sits on drawn nBuLay with an
-NWell ring. The pMOS diffusion stays off that ring. MRC is placed so that its drain column
-falls on MLC's long gate, which carries nr3 to it. The capacitor chains take 25 um of the
-width.
+dV is the reference paper's equation 1, written as VDD x Cup / (Cup + Cpar). Cup is the
+extracted d2-nl3 coupling plus the part of d2's couplings onto nl1 and nl2 that reaches nl3
+through the ladder, and Cpar is the rest of nl3's capacitance to nets that hold still. The
+nodes nl1, nl2, nr1, nr2 and nr3 keep their charge during a 0.1 ps step and are reduced
+together. The dV step must exceed the distance from either rest of nl3 to I2's threshold.
 
 Normal operation
 ----------------
@@ -179,32 +207,65 @@ Normal operation
    :header-rows: 1
 
    * - A
-     - in_b
+     - in_b, d1, d2, d3
      - nl1, nl2, nl3
      - nr1, nr2, nr3
      - Y
    * - low
-     - VDD
+     - VDD, 0, VDD, 0
      - VDD, VDDH, VDDH
      - 0, 0, VDD
      - VDD
    * - high
-     - 0
+     - 0, VDD, 0, VDD
      - 0, 0, VDD
      - VDD, VDDH, VDDH
      - VDDH
 
-When A rises, ML1 pulls nl1 and, through ML2, nl2 to 0 V. ML3 pulls nl3 down until its gate
-at VDD stops it at VDD plus the pMOS threshold, while in_b falls and Cup kicks nl3 further
-down. I2 switches, MR4 lifts nr3 to VDDH, and MLC pulls nl3 to VDD. The falling edge of A is
-the mirror image through the right ladder, with Cup kicking nl3 up.
+When A rises, in_b falls, turns the right foot off and lets MRP precharge nr1. d1 rises and
+kicks the right ladder up. d2 falls and kicks nl1, nl2 and nl3 down, so that nl3 passes I2's
+threshold before the left foot turns on. MP_I2 then pulls nr3 to VDDH and turns ML4 off. d3
+turns the left foot on, nl1 and nl2 fall to 0 V, MLK holds nl3 at VDD and I3 drives Y to
+VDDH. On the right, MR3 charges nr2 from nr3 up to VDDH, which turns MRK off.
+
+When A falls, d1 falls first. It turns the left foot off, lets MLP precharge nl1 and kicks
+the right ladder down ahead of its foot. d2 rises, kicks the left ladder up and turns the
+right foot on. MRK pulls nr3 to VDD, ML4 pulls nl3 to VDDH and I3 drives Y to VDD.
+
+No device fights a keeper, so the latch has one stable state for each level of A and the
+held-state current is leakage only.
+
+Special cases
+-------------
+
+Without the couplers the ladders still switch, more slowly, because each clamp's gate falls
+to 0 V and the clamp wins against ML4 or MP_I2. The coupler-removed rows judge only the
+settled levels. Stress is not judged there, because the kicks are the cascodes' protection
+and a lost coupler is a fault of its own.
+
+During a tracking power-up the cell settles to Y = A. A ramp in which VDDH runs ahead of VDD
+by up to 1.32 V is run as a stress row of its own, because the cascode gates sit at VDD and
+share no voltage while VDD is low.
+
+Layout
+------
+
+The cell is 65 sites (31.20 um) wide and 7.56 um high, 235.87 um2. The drawing steps are in
+``molt/layout/ladder.py``, so that other drives and the plain cascoded cell can reuse them.
+The input chain and the feet sit at the left in the kit's edge profile, the left ladder's
+VDD-side devices below the VDD rail and the right ladder's above it. The nl3 well and the
+nr3 well share one column, one below and one above the rail, and one poly bar carries VDD to
+the gates of ML2, MR2, ML3 and MR3 through a single contact. The VDDH island with its
+isolated PWell follows. The coupler rows run from the drivers' Metal2 at x = 3.3 um to the
+right edge, over the devices where no other metal lies. Metal3 stays out of the VDDIO bars'
+keep-out band, so the coupler rows next to the middle use Metal1 and Metal2 only.
 
 Results
 -------
 
-The figures are from ``signoff run signoff/molt.toml`` on the extracted netlist. The
-stress and dV rows run at the corners typ and slow, the switching and static rows also at
-the kit's sf and fs corners with the slow supplies, each at -40, 27 and 125 C.
+The figures are from ``signoff run signoff/molt.toml`` on the extracted netlist, at typ and
+slow (and at sf and fs with the slow supplies where the row says so), each at -40, 27 and
+125 C.
 
 .. list-table::
    :header-rows: 1
@@ -214,177 +275,179 @@ the kit's sf and fs corners with the slow supplies, each at -40, 27 and 125 C.
      - worst
      - where
      - state
-   * - Y settled low, distance from VDD
-     - at most 10 mV
-     - 0.012 mV
+   * - delay A to Y, rising and falling, 50 ps edges, 10 fF, typ
+     - 400 ps
+     - 237, 277 ps
+     - 125 C, -40 C
+     - met
+   * - Y edges, rising and falling, typ
+     - 300 ps
+     - 95, 153 ps
+     - 125 C, -40 C
+     - met
+   * - delay A to Y, rising and falling, slow
+     - 800 ps
+     - 393, 499 ps
+     - -40 C
+     - met
+   * - Y edges, rising and falling, slow
+     - 600 ps
+     - 171, 354 ps
+     - -40 C
+     - met
+   * - nl2, nl3, nr2, nr3 held, distance from their rails
+     - 50 mV
+     - 0.028 mV
      - sf, 125 C
      - met
-   * - Y settled high, distance from VDDH
-     - at most 10 mV
-     - 0.005 mV
-     - fs, 125 C
+   * - VDDH current held, typ, 25 C
+     - 1 nA
+     - 0.145 nA
+     -
      - met
-   * - switching without Cup, 2.5 ns edges, margin to I2's threshold
-     - at least 0.05 V
-     - 0.476 V
+   * - power held, typ, 25 C
+     - 1 nW
+     - 0.826 nW
+     -
+     - met
+   * - Y after a tracking power-up, A low and high
+     - 10 mV
+     - 0.010 mV
+     - sf, 125 C
+     - met
+   * - couplers removed, 2.5 ns edges, margin to the threshold
+     - 0.05 V
+     - 0.473 V
      - sf, 125 C
      - met
    * - dV formula against a 0.1 ps step
-     - at most 10%
-     - 6.2%
+     - 10%
+     - 1.98%
      - slow, -40 C
      - met
-   * - dV margin with I1's own edge, A rising
-     - at least 0 V
-     - 0.231 V
-     - slow, -40 C
+   * - dV margin with d2's own edge, A rising and falling
+     - 0 V
+     - 0.240, 0.150 V
+     - slow, -40 C and 125 C
      - met
-   * - dV margin with I1's own edge, A falling
-     - at least 0 V
-     - 0.054 V
-     - typ, 125 C
-     - met
-   * - stress, 500 MHz to 20 MHz toggles, drain-source
+   * - stress, toggles at 500 MHz, 1 GHz and 20 MHz, drain-source
      - 1.50 V
-     - 1.523 V, MR2
-     - typ, -40 C, 2.5 ns edges
-     - open
-   * - stress, same toggles, gate pairs
-     - 1.65 V
-     - 1.490 V
-     - typ, 125 C
+     - margin 0.147 V
+     - typ, -40 C
      - met
    * - stress at VDDH - VDD = 1.32 V, drain-source
      - 1.50 V
-     - 1.582 V, ML4
-     - typ, 125 C
-     - open
-   * - stress at VDD 1.32 V, VDDH 2.64 V, drain-source
-     - 1.50 V
-     - 1.666 V, ML4
-     - typ, 125 C
-     - open
-   * - stress through power-up and power-down, drain-source
-     - 1.50 V
-     - 1.827 V, ML4
+     - margin 0.066 V
      - slow, -40 C
-     - open
+     - met
+   * - stress at VDD 1.32 V and VDDH 2.64 V, drain-source
+     - 1.50 V
+     - margin 0.019 V
+     - typ, -40 C
+     - met
+   * - stress through tracking ramps, drain-source
+     - 1.50 V
+     - margin 0.147 V
+     - typ, -40 C
+     - met
    * - stress held at both window edges, drain-source
      - 1.50 V
-     - 1.695 V, MR3
+     - margin 0.180 V
+     - typ, -40 C
+     - met
+   * - stress, power-up with VDDH 1.32 V ahead of VDD, drain-source
+     - 1.50 V
+     - margin -0.388 V, MR2
      - slow, -40 C
      - open
+   * - stress, pulses of 70 to 200 ps on A, drain-source
+     - 1.50 V
+     - margin -0.030 V, MP_I2
+     - slow, -40 C, window's upper edge
+     - open
+   * - area
+     - 150 um2
+     - 235.87 um2
+     -
+     - open
 
-The toggle rows cover 500 MHz and 1 GHz with 20 ps edges into 1 fF, 10 fF and 0.3 pF, and
-20 MHz with 2.5 ns edges into 10 fF. At 500 MHz and 1 GHz every corner meets the limits.
-The delay from A to Y with 2.5 ns input edges into 10 fF is 0.53 to 1.08 ns for a rising
-edge and 1.29 to 5.76 ns for a falling edge, the longest at sf, 125 C.
+Every gate row is met. signoff's logic check passes at typ, slow, sf and fs. On the same
+bench the first drawn cell took 150 and 755 ps with a 3,810 ps falling edge of Y.
 
 Open rows
 ---------
 
 Every open row stands in ``signoff/pending`` with its measured value.
 
-The falling edge of Y is slow because nl3 climbs from the top of Cup's kick to VDDH only
-through the weak keeper ML4, which charges Cup, the capacitor across ML3 and I2's gate. At
-sf, 125 C, Y is still at 1.65 V 5.4 ns after A falls, which fails signoff's logic check.
+When VDDH runs ahead of VDD in a power-up, the cascode gates sit at a VDD that is still low,
+and the nMOS cascode of the ladder that is on holds most of VDDH. MR2 reaches 1.89 V. The
+plan's window asks for VDD on whenever VDDH is on, which such a ramp meets only in part, so
+the row stands as a stress row of its own.
 
-At the slow corner and -40 C, VDD plus the pMOS threshold lies above VDDH minus it, so the
-ladder leaves nr3 at about 1.67 V, where MR4's partner ML4 cannot turn on. The latch then
-also has a stable state with A low and Y high. A tracking power-up with A low may land in
-that state, and it holds 1.83 V across ML4 and 1.69 V across MR3 until A's first edge. The
-toggle runs start from the state that a falling A leaves (a ``.nodeset`` in the stress
-bench). Without it the operating point landed in either state depending on a few
-millivolts of supply, and the toggle margins jumped by 0.3 V between neighbouring supply
-values.
+A pulse on A shorter than the chain's delay kicks nr3 up through CR3 and then down below VDD
+as d1 falls back, before MRK can hold it. At the window's upper edge MP_I2 then sees up to
+1.53 V.
 
-At the window's upper edge and at the fast supplies, the rest state already puts 1.32 V
-across ML4 or MR4, and nl3 or nr3 undershoots VDD on each edge, which the weak clamps do not
-catch.
+The area is set by the couplers. CL3 needs 40 fF for the stress rows, and its row sets the
+cell's length.
 
 Raised-supply faults
 --------------------
 
 Two companion rows toggle at 500 MHz and 1 GHz with one supply raised above the corner's
-value. The faults raise it by another 10 mV.
+value. The faults raise it by another 10 mV. The crossings were found with
+``.venv/bin/python -m molt.char.stress MOLT_LSCI_X1 toggle_500m toggle_1g --offset`` on the
+extracted netlist at typ and slow, -40, 27 and 125 C.
 
 .. list-table::
    :header-rows: 1
 
    * - supply raised
-     - companion row
+     - companion
      - worst margin
      - fault
      - worst margin
      - devices past the limit
    * - VDDH
-     - 10 mV
-     - +0.0041 V, typ, 125 C
-     - 20 mV
-     - -0.0037 V
-     - ML4 alone
+     - 211.9 mV
+     - +0.0086 V, typ, -40 C
+     - 221.9 mV
+     - -0.0011 V
+     - MLK alone
    * - VDD
-     - 185 mV
-     - +0.0059 V, typ, -40 C
-     - 195 mV
-     - -0.0037 V
-     - MR1 alone
-
-The crossings, found with ``python -m molt.char.stress --offset`` on the extracted netlist
-at all six corners, lie at VDDH + 15 mV (ML4, typ, 125 C) and VDD + 191 mV (MR1, typ,
--40 C). Raising VDD isolates MR1, not the devices of I1.
+     - 122.9 mV
+     - +0.0099 V, typ, -40 C
+     - 132.9 mV
+     - -0.0010 V
+     - MN_D3 alone
 
 Design study
 ------------
 
-The candidates were first compared on the schematic with ngspice 45 at tt, 27 C, toggling
-at 500 MHz and 1 GHz with 20 ps edges into 10 fF, and the figure is the worst
-drain-source peak of the cascodes. These study decks are not committed.
+The topology was chosen by the schematic study in ``studies/lsci``, which reruns with
+``.venv/bin/python studies/lsci/run.py`` and describes each candidate with its figures. Two
+candidates were compared. Both keep the ladders, feet, clamps, I2 and I3 above and differ
+in the body of ML3 and MR3. In ``shared`` ML3 sits in the clamp's well at nl3, and in
+``island`` it sits in the VDDH island with its body on VDDH. Both met every electrical row
+with lumped wiring and with it doubled. ``shared`` was chosen for its larger margins (gate
+pairs 1.450 V against 1.523 V, held power 0.849 nW against 0.935 nW) at about 4 um2 more.
+Moving ML3 into the island saves no well, because the clamp keeps its body on its source.
+
+Designs tried
+-------------
 
 .. list-table::
    :header-rows: 1
 
-   * - candidate
-     - worst drain-source peak
-   * - bare Fig. 4 ladder, 2 um cascodes, 0.3/1.0 keepers, Cup 15 fF
-     - 2.03 V
-   * - latch core with precharge and a foot diode
-     - 1.65 V, but the ladder switched too slowly
-   * - latch core with precharge, no foot diode
-     - 1.98 V
-   * - the paper's MDn between the cascodes (Fig. 6, section IV), body at source
-     - 1.67 V with the foot diode, 1.91 V without
-   * - the paper's MDp between the cascodes (Fig. 6, section IV)
-     - 1.68 V
-   * - bare Fig. 4 with MDn
-     - 1.90 V
-   * - capacitor from nl1 to nl2 only
-     - 1.82 V
-   * - ML2's gate bootstrapped from nl1
-     - 2.01 to 2.06 V, and 1.90 to 2.09 V gate-bulk on ML2
-   * - capacitors across both cascodes, 5 and 5 fF
-     - 1.72 V
-   * - the same, 10 and 10 fF
-     - 1.60 V
-   * - the same, 20 and 20 fF
-     - 1.50 V
-   * - the same, 30 and 10 fF
-     - 1.40 V
-
-MDn and MDp drop their threshold only while current flows. At rest the node between them
-drifts to the cascode's level, so the first edge sees the full step. The capacitors across
-the cascodes won because they act at the edge itself, cost no headroom at rest and draw no
-static current.
-
-The first layout had 10 fF across each cascode. On its extracted netlist MR2 reached
-1.72 V at typ, -40 C with 2.5 ns input edges, because nr1 fell about 0.15 ns before nr2
-could follow. The extracted netlist was then run with its capacitors scaled, its clamps
-and keepers resized, and with the body of ML3 and MR3 tied to their sources, at typ and
-slow and -40 to 125 C. Raising the capacitor across the nMOS cascodes to 40 fF and across
-the pMOS cascodes to 20 fF moved the worst 500 MHz and 1 GHz toggle to +0.012 V. Stronger
-clamps (0.3/1.0 or 1.0/0.3) cut the undershoot at the window edge by up to 0.06 V, but with
-0.3/1.0 Y took 6.4 ns to come within 10% of VDD at slow, 125 C after A fell. Keepers of
-0.5/0.5 brought that time at sf, 125 C down to 2.3 ns, but after a power-up the latch lost
-the state of A in the toggles that followed, with 1.77 to 1.83 V across MR3 or ML4 at typ
-and slow, -40 and 27 C. The body tie did not remove the second
-latch state at slow, -40 C and cost 0.08 V at typ, 125 C. None of these was kept.
+   * - design
+     - area
+     - result
+   * - first drawn cell: weak cross-coupled keepers, weak nMOS clamps, Cup from in_b and
+       capacitors across the cascodes (170 fF)
+     - 319.33 um2
+     - a 3.8 ns falling edge of Y, a second stable state at ss, -40 C, and seven stress
+       rows open
+   * - this cell: clamps on the ladders' middle nodes, I2 feedback and six couplers from
+       the input chain (120 fF)
+     - 235.87 um2
+     - every row met but the VDDH-first power-up, the short pulses and the area

@@ -7,7 +7,7 @@ MACRO MOLT_LSCI_X1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN MOLT_LSCI_X1 0 0 ;
-  SIZE 42.24 BY 7.56 ;
+  SIZE 31.2 BY 7.56 ;
   SYMMETRY X Y ;
   SITE DoubleSite ;
   PIN A
@@ -15,7 +15,7 @@ MACRO MOLT_LSCI_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.095 1.59 1.445 1.85 ;
+        RECT 0.35 1.42 0.61 2.18 ;
     END
   END A
   PIN Y
@@ -23,14 +23,17 @@ MACRO MOLT_LSCI_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.35 1.42 8.51 3.38 ;
-        RECT 10.9 3.02 11.06 3.28 ;
-        RECT 8.325 3.005 8.535 3.295 ;
-        RECT 10.765 3.045 11.195 3.255 ;
+        RECT 12.1 1.945 12.26 3.225 ;
+        RECT 15.42 2.99 15.58 3.25 ;
+        RECT 12.1 1.945 12.26 3.38 ;
+        RECT 15.42 2.99 15.58 3.38 ;
+        RECT 12.035 3.13 12.325 3.34 ;
+        RECT 15.355 3.13 15.645 3.34 ;
+        RECT 15.37 2.62 15.63 3.38 ;
       LAYER Metal2 ;
-        RECT 8.33 3.005 8.53 3.295 ;
-        RECT 10.835 3.05 11.125 3.25 ;
-        RECT 8.33 3.05 11.08 3.25 ;
+        RECT 12.08 3.135 15.6 3.335 ;
+        RECT 12.035 3.135 12.325 3.335 ;
+        RECT 15.355 3.135 15.645 3.335 ;
     END
   END Y
   PIN VDD
@@ -39,23 +42,30 @@ MACRO MOLT_LSCI_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.19 2.09 1.35 3.03 ;
-        RECT 1.19 2.09 1.35 3.78 ;
-        RECT 0.68 4.29 0.84 5.23 ;
-        RECT 0.68 3.78 0.84 5.23 ;
-        RECT 2.825 3.56 3.085 3.91 ;
-        RECT 4.625 3.56 4.885 3.91 ;
-        RECT 10.39 3.02 10.55 3.28 ;
-        RECT 11.41 3.02 11.57 3.28 ;
-        RECT 10.7 4.18 10.86 4.44 ;
-        RECT 11.92 3.12 12.08 3.38 ;
-        RECT 13.67 4.31 13.83 4.57 ;
-        RECT 0 3.56 42.24 4 ;
-        RECT 10.39 3.02 10.55 3.78 ;
-        RECT 11.41 3.02 11.57 3.78 ;
-        RECT 11.92 3.12 12.08 3.78 ;
-        RECT 10.7 3.78 10.86 4.44 ;
-        RECT 13.6 3.78 13.905 4.7 ;
+        RECT 0.28 2.565 0.44 3.165 ;
+        RECT 1.31 2.6 1.47 3.2 ;
+        RECT 2.35 2.6 2.51 3.2 ;
+        RECT 3.38 2.325 3.54 3.265 ;
+        RECT 2.89 4.36 3.05 4.96 ;
+        RECT 3.92 4.36 4.08 4.96 ;
+        RECT 0.28 2.565 0.44 3.78 ;
+        RECT 1.31 2.6 1.47 3.78 ;
+        RECT 2.35 2.6 2.51 3.78 ;
+        RECT 3.38 2.325 3.54 3.78 ;
+        RECT 2.89 3.78 3.05 4.96 ;
+        RECT 3.92 3.78 4.08 4.96 ;
+        RECT 8.33 1.73 8.49 1.99 ;
+        RECT 8.24 5.62 8.4 5.88 ;
+        RECT 8.33 1.73 8.49 3.78 ;
+        RECT 8.24 3.78 8.4 5.88 ;
+        RECT 6.295 3.63 6.555 3.93 ;
+        RECT 14.91 2.99 15.07 3.25 ;
+        RECT 15.45 4.18 15.61 4.44 ;
+        RECT 14.345 2.865 14.505 3.805 ;
+        RECT 14.91 2.99 15.07 3.78 ;
+        RECT 15.45 3.78 15.61 4.44 ;
+        RECT 14.345 2.865 14.505 3.78 ;
+        RECT 0 3.56 31.2 4 ;
     END
   END VDD
   PIN VDDH
@@ -64,25 +74,24 @@ MACRO MOLT_LSCI_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 6.82 3.12 6.98 3.38 ;
-        RECT 7.33 1.49 7.49 2.77 ;
-        RECT 7.84 1.42 8 3.38 ;
-        RECT 7.64 4.18 7.8 4.44 ;
-        RECT 8.15 4.79 8.31 6.07 ;
-        RECT 6.82 3.04 8 3.33 ;
-        RECT 7.64 4.23 8.36 4.52 ;
-        RECT 7.33 2.77 7.49 3.04 ;
-        RECT 8.15 4.52 8.31 4.79 ;
-        RECT 7.815 3.04 8.025 3.33 ;
-        RECT 7.815 4.23 8.025 4.52 ;
+        RECT 11.575 1.805 11.735 2.065 ;
+        RECT 12.1 4.855 12.26 5.115 ;
+        RECT 11.525 1.21 11.785 1.37 ;
+        RECT 12.14 5.68 12.74 5.84 ;
+        RECT 11.575 1.16 11.735 2.065 ;
+        RECT 12.1 4.855 12.26 5.89 ;
+        RECT 11.575 1.805 11.735 3.38 ;
+        RECT 11.55 3.09 11.76 3.38 ;
+        RECT 12.505 5.615 12.715 5.905 ;
       LAYER Metal2 ;
-        RECT 7.82 3.04 8.02 3.33 ;
-        RECT 7.82 3.085 8.02 3.88 ;
-        RECT 7.82 4.23 8.02 4.52 ;
-        RECT 7.82 3.68 8.02 4.475 ;
-        RECT 7.82 3.635 8.02 3.925 ;
+        RECT 11.555 3.135 11.755 3.88 ;
+        RECT 11.555 3.635 11.755 3.925 ;
+        RECT 11.555 2.875 11.755 3.595 ;
+        RECT 12.51 3.68 12.71 5.86 ;
+        RECT 12.51 3.635 12.71 3.925 ;
+        RECT 12.51 5.615 12.71 5.905 ;
       LAYER Metal3 ;
-        RECT 0 3.56 42.24 4 ;
+        RECT 0 3.56 31.2 4 ;
     END
   END VDDH
   PIN VSS
@@ -91,239 +100,243 @@ MACRO MOLT_LSCI_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.19 0.63 1.35 1.23 ;
-        RECT 1.19 -0.22 1.35 1.23 ;
-        RECT 0.68 6.33 0.84 6.93 ;
-        RECT 0.68 6.33 0.84 7.78 ;
-        RECT 0 -0.22 42.24 0.22 ;
-        RECT 0 7.34 42.24 7.78 ;
+        RECT 0.28 0.62 0.44 0.88 ;
+        RECT 1.31 0.6 1.47 0.86 ;
+        RECT 2.35 0.6 2.51 0.86 ;
+        RECT 3.38 0.585 3.54 1.185 ;
+        RECT 2.89 6.7 3.05 6.96 ;
+        RECT 3.92 6.7 4.08 6.96 ;
+        RECT 0.28 0 0.44 0.88 ;
+        RECT 1.31 0 1.47 0.86 ;
+        RECT 2.35 0 2.51 0.86 ;
+        RECT 3.38 0 3.54 1.185 ;
+        RECT 2.89 6.7 3.05 7.56 ;
+        RECT 3.92 6.7 4.08 7.56 ;
+        RECT 0 -0.22 31.2 0.22 ;
+        RECT 0 7.34 31.2 7.78 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.68 0.63 0.84 1.23 ;
-      RECT 1.7 0.63 1.86 1.23 ;
-      RECT 0.68 2.09 0.84 3.03 ;
-      RECT 1.7 2.09 1.86 3.03 ;
-      RECT 0.68 0.63 0.84 3.03 ;
-      RECT 1.7 0.63 1.86 3.03 ;
-      RECT 1.19 4.29 1.35 5.23 ;
-      RECT 1.19 6.33 1.35 6.93 ;
-      RECT 0.63 5.59 0.89 5.94 ;
-      RECT 1.19 4.29 1.35 6.93 ;
-      RECT 0.655 2.74 0.865 3.03 ;
-      RECT 2.62 1.42 2.78 3.38 ;
-      RECT 3.13 1.42 3.29 3.38 ;
-      RECT 2.62 4.18 2.78 6.14 ;
-      RECT 3.13 4.18 3.29 6.14 ;
-      RECT 1.7 1.42 2.78 1.58 ;
-      RECT 1.19 5.98 2.78 6.14 ;
-      RECT 4.42 1.42 4.58 3.38 ;
-      RECT 4.93 1.42 5.09 3.38 ;
-      RECT 6.08 2.59 6.34 2.94 ;
-      RECT 5.44 3.12 5.6 3.38 ;
-      RECT 8.045 0.89 8.305 1.24 ;
-      RECT 4.42 4.18 4.58 6.14 ;
-      RECT 4.93 4.18 5.09 6.14 ;
-      RECT 6.9 4.62 7.16 4.97 ;
-      RECT 6.26 4.18 6.42 4.44 ;
-      RECT 10.595 2.39 10.855 2.74 ;
-      RECT 11.87 4.62 12.13 4.97 ;
-      RECT 13.14 4.18 13.3 4.44 ;
-      RECT 13.09 2.59 13.35 2.94 ;
-      RECT 14.36 3.12 14.52 3.38 ;
-      RECT 16.07 0.44 16.36 3.34 ;
-      RECT 24.165 0.44 24.455 3.34 ;
-      RECT 29.885 0.44 30.175 3.34 ;
-      RECT 40.805 0.44 41.095 3.34 ;
-      RECT 16.36 0.44 23.985 0.6 ;
-      RECT 16.54 0.78 24.165 0.94 ;
-      RECT 16.36 1.12 23.985 1.28 ;
-      RECT 16.54 1.46 24.165 1.62 ;
-      RECT 16.36 1.8 23.985 1.96 ;
-      RECT 16.54 2.14 24.165 2.3 ;
-      RECT 16.36 2.48 23.985 2.64 ;
-      RECT 16.54 2.82 24.165 2.98 ;
-      RECT 16.36 3.16 23.985 3.32 ;
-      RECT 24.455 0.44 29.705 0.6 ;
-      RECT 24.635 0.78 29.885 0.94 ;
-      RECT 24.455 1.12 29.705 1.28 ;
-      RECT 24.635 1.46 29.885 1.62 ;
-      RECT 24.455 1.8 29.705 1.96 ;
-      RECT 24.635 2.14 29.885 2.3 ;
-      RECT 24.455 2.48 29.705 2.64 ;
-      RECT 24.635 2.82 29.885 2.98 ;
-      RECT 24.455 3.16 29.705 3.32 ;
-      RECT 30.175 0.44 40.625 0.6 ;
-      RECT 30.355 0.78 40.805 0.94 ;
-      RECT 30.175 1.12 40.625 1.28 ;
-      RECT 30.355 1.46 40.805 1.62 ;
-      RECT 30.175 1.8 40.625 1.96 ;
-      RECT 30.355 2.14 40.805 2.3 ;
-      RECT 30.175 2.48 40.625 2.64 ;
-      RECT 30.355 2.82 40.805 2.98 ;
-      RECT 30.175 3.16 40.625 3.32 ;
-      RECT 16.07 4.22 16.36 7.12 ;
-      RECT 24.165 4.22 24.455 7.12 ;
-      RECT 16.36 4.22 23.985 4.38 ;
-      RECT 16.54 4.56 24.165 4.72 ;
-      RECT 16.36 4.9 23.985 5.06 ;
-      RECT 16.54 5.24 24.165 5.4 ;
-      RECT 16.36 5.58 23.985 5.74 ;
-      RECT 16.54 5.92 24.165 6.08 ;
-      RECT 16.36 6.26 23.985 6.42 ;
-      RECT 16.54 6.6 24.165 6.76 ;
-      RECT 16.36 6.94 23.985 7.1 ;
-      RECT 24.695 4.22 24.985 7.12 ;
-      RECT 30.415 4.22 30.705 7.12 ;
-      RECT 41.335 4.22 41.625 7.12 ;
-      RECT 24.985 4.22 30.235 4.38 ;
-      RECT 25.165 4.56 30.415 4.72 ;
-      RECT 24.985 4.9 30.235 5.06 ;
-      RECT 25.165 5.24 30.415 5.4 ;
-      RECT 24.985 5.58 30.235 5.74 ;
-      RECT 25.165 5.92 30.415 6.08 ;
-      RECT 24.985 6.26 30.235 6.42 ;
-      RECT 25.165 6.6 30.415 6.76 ;
-      RECT 24.985 6.94 30.235 7.1 ;
-      RECT 30.705 4.22 41.155 4.38 ;
-      RECT 30.885 4.56 41.335 4.72 ;
-      RECT 30.705 4.9 41.155 5.06 ;
-      RECT 30.885 5.24 41.335 5.4 ;
-      RECT 30.705 5.58 41.155 5.74 ;
-      RECT 30.885 5.92 41.335 6.08 ;
-      RECT 30.705 6.26 41.155 6.42 ;
-      RECT 30.885 6.6 41.335 6.76 ;
-      RECT 30.705 6.94 41.155 7.1 ;
-      RECT 3.13 1.42 4.58 1.58 ;
-      RECT 3.13 5.98 4.58 6.14 ;
-      RECT 4.93 3.12 5.6 3.28 ;
-      RECT 4.93 4.28 6.42 4.44 ;
-      RECT 4.905 1.42 5.115 1.71 ;
-      RECT 14.36 2.815 14.52 3.38 ;
-      RECT 14.335 2.815 14.545 3.105 ;
-      RECT 4.905 5.8 5.115 6.09 ;
-      RECT 13.14 4.18 13.3 4.745 ;
-      RECT 13.115 4.455 13.325 4.745 ;
-      RECT 1.675 1.81 1.885 2.24 ;
-      RECT 4.395 1.4 4.605 1.83 ;
-      RECT 4.395 6.14 4.605 6.57 ;
-      RECT 1.165 6.55 1.375 6.98 ;
+      RECT 0.79 0.62 0.95 0.88 ;
+      RECT 1.83 0.6 1.99 0.86 ;
+      RECT 2.87 0.64 3.03 1.24 ;
+      RECT 4.44 0.65 4.6 0.91 ;
+      RECT 4.97 0.65 5.13 0.91 ;
+      RECT 0.79 2.565 0.95 3.165 ;
+      RECT 1.83 2.6 1.99 3.2 ;
+      RECT 2.87 2.325 3.03 3.265 ;
+      RECT 3.89 2.325 4.05 3.265 ;
+      RECT 2.37 6.375 2.53 6.975 ;
+      RECT 3.41 6.7 3.57 6.96 ;
+      RECT 4.96 6.65 5.12 6.91 ;
+      RECT 5.47 6.65 5.63 6.91 ;
+      RECT 2.37 4.43 2.53 5.37 ;
+      RECT 3.41 4.36 3.57 4.96 ;
+      RECT 4.43 4.29 4.59 5.23 ;
+      RECT 1.39 1.625 1.65 1.975 ;
+      RECT 2.43 1.625 2.69 1.975 ;
+      RECT 3.98 1.625 4.24 1.975 ;
+      RECT 2.71 5.585 2.97 5.935 ;
+      RECT 3.87 5.585 4.13 5.935 ;
+      RECT 4.52 5.585 4.78 5.935 ;
+      RECT 0.79 0.88 0.95 2.565 ;
+      RECT 1.83 0.86 1.99 2.6 ;
+      RECT 2.87 1.24 3.03 2.325 ;
+      RECT 0.79 1.72 1.39 1.88 ;
+      RECT 1.83 1.72 2.43 1.88 ;
+      RECT 3.89 2.155 4.6 2.315 ;
+      RECT 4.44 0.91 4.6 2.315 ;
+      RECT 3.89 2.155 4.05 2.325 ;
+      RECT 2.37 5.37 2.53 6.375 ;
+      RECT 3.41 4.96 3.57 6.7 ;
+      RECT 4.43 5.245 5.12 5.405 ;
+      RECT 4.96 5.245 5.12 6.65 ;
+      RECT 4.43 5.23 4.59 5.405 ;
+      RECT 1.825 1.165 2.035 1.455 ;
+      RECT 3.385 4.515 3.595 4.805 ;
+      RECT 2.845 2.355 3.055 2.645 ;
+      RECT 2.345 4.755 2.555 5.045 ;
+      RECT 7.22 1.73 7.38 1.99 ;
+      RECT 7.76 1.73 7.92 1.99 ;
+      RECT 7.085 2.41 7.345 2.57 ;
+      RECT 7.22 5.57 7.38 5.83 ;
+      RECT 7.73 5.57 7.89 5.83 ;
+      RECT 7.085 4.99 7.345 5.15 ;
+      RECT 7.995 1.2 8.255 1.55 ;
+      RECT 7.935 6.06 8.195 6.41 ;
+      RECT 4.97 1.205 8.255 1.415 ;
+      RECT 4.97 0.91 5.13 1.31 ;
+      RECT 7.22 1.31 7.38 1.73 ;
+      RECT 5.47 6.145 8.195 6.355 ;
+      RECT 5.47 6.25 5.63 6.65 ;
+      RECT 7.22 5.83 7.38 6.25 ;
+      RECT 7.76 1.99 7.92 2.57 ;
+      RECT 7.73 4.99 7.89 5.57 ;
+      RECT 7.085 2.41 7.92 2.57 ;
+      RECT 7.085 4.99 7.89 5.15 ;
+      RECT 11.05 1.805 11.21 2.065 ;
+      RECT 11.59 4.855 11.75 5.115 ;
+      RECT 14.88 4.18 15.04 4.44 ;
+      RECT 11.795 4.18 12.055 4.53 ;
+      RECT 11.255 5.325 11.515 5.675 ;
+      RECT 11.255 5.325 11.75 5.485 ;
+      RECT 11.59 4.855 11.75 5.485 ;
+      RECT 11.05 1.805 11.21 3.38 ;
+      RECT 7.735 2.345 7.945 2.635 ;
+      RECT 11.025 3.09 11.235 3.38 ;
+      RECT 7.705 4.925 7.915 5.215 ;
+      RECT 11.565 4.84 11.775 5.13 ;
+      RECT 14.855 4.18 15.065 4.61 ;
+      RECT 3.72 2.845 5.34 3.055 ;
+      RECT 2.805 0.795 3.2 1.005 ;
+      RECT 5.31 0.795 11.395 1.005 ;
+      RECT 11.915 0.795 23.295 1.005 ;
+      RECT 4.78 1.205 11.345 1.415 ;
+      RECT 11.965 1.205 23.295 1.415 ;
+      RECT 2.87 1.615 3.8 1.825 ;
+      RECT 4.78 1.615 7.04 1.825 ;
+      RECT 8.67 1.615 10.87 1.825 ;
+      RECT 12.44 1.615 30.405 1.825 ;
+      RECT 4.78 2.025 6.905 2.235 ;
+      RECT 8.67 2.025 11.395 2.235 ;
+      RECT 12.44 2.025 30.405 2.235 ;
+      RECT 2.805 2.435 3.2 2.645 ;
+      RECT 4.78 2.435 6.905 2.645 ;
+      RECT 8.67 2.435 10.87 2.645 ;
+      RECT 12.44 2.435 15.19 2.645 ;
+      RECT 15.81 2.435 30.405 2.645 ;
+      RECT 5.55 2.845 8.15 3.055 ;
+      RECT 8.67 2.845 10.845 3.055 ;
+      RECT 15.825 2.845 30.405 3.055 ;
+      RECT 4.26 4.505 7.505 4.715 ;
+      RECT 5.81 6.555 7.755 6.765 ;
+      RECT 8.375 6.555 14.825 6.765 ;
+      RECT 5.3 6.145 14.825 6.355 ;
+      RECT 3.345 5.735 3.69 5.945 ;
+      RECT 5.3 5.735 7.04 5.945 ;
+      RECT 8.58 5.735 11.075 5.945 ;
+      RECT 12.92 5.735 23.9 5.945 ;
+      RECT 5.3 5.325 6.905 5.535 ;
+      RECT 8.58 5.325 11.075 5.535 ;
+      RECT 12.92 5.325 23.9 5.535 ;
+      RECT 5.3 4.915 6.905 5.125 ;
+      RECT 12.44 4.915 23.9 5.125 ;
+      RECT 12.44 4.505 14.675 4.715 ;
+      RECT 15.79 4.505 23.9 4.715 ;
     LAYER Metal2 ;
-      RECT 0.66 2.74 0.86 3.03 ;
-      RECT 0.66 5.62 0.86 5.91 ;
-      RECT 0.66 2.785 0.86 5.865 ;
-      RECT 0.66 5.665 0.86 5.865 ;
-      RECT 16.07 0.44 16.36 3.34 ;
-      RECT 24.165 0.44 24.455 3.34 ;
-      RECT 29.885 0.44 30.175 3.34 ;
-      RECT 40.805 0.44 41.095 3.34 ;
-      RECT 16.36 0.44 23.955 0.64 ;
-      RECT 16.57 0.85 24.165 1.05 ;
-      RECT 16.36 1.26 23.955 1.46 ;
-      RECT 16.57 1.67 24.165 1.87 ;
-      RECT 16.36 2.08 23.955 2.28 ;
-      RECT 16.57 2.49 24.165 2.69 ;
-      RECT 16.36 2.9 23.955 3.1 ;
-      RECT 24.455 0.44 29.675 0.64 ;
-      RECT 24.665 0.85 29.885 1.05 ;
-      RECT 24.455 1.26 29.675 1.46 ;
-      RECT 24.665 1.67 29.885 1.87 ;
-      RECT 24.455 2.08 29.675 2.28 ;
-      RECT 24.665 2.49 29.885 2.69 ;
-      RECT 24.455 2.9 29.675 3.1 ;
-      RECT 30.175 0.44 40.595 0.64 ;
-      RECT 30.385 0.85 40.805 1.05 ;
-      RECT 30.175 1.26 40.595 1.46 ;
-      RECT 30.385 1.67 40.805 1.87 ;
-      RECT 30.175 2.08 40.595 2.28 ;
-      RECT 30.385 2.49 40.805 2.69 ;
-      RECT 30.175 2.9 40.595 3.1 ;
-      RECT 16.07 4.22 16.36 7.12 ;
-      RECT 24.165 4.22 24.455 7.12 ;
-      RECT 16.36 4.22 23.955 4.42 ;
-      RECT 16.57 4.63 24.165 4.83 ;
-      RECT 16.36 5.04 23.955 5.24 ;
-      RECT 16.57 5.45 24.165 5.65 ;
-      RECT 16.36 5.86 23.955 6.06 ;
-      RECT 16.57 6.27 24.165 6.47 ;
-      RECT 16.36 6.68 23.955 6.88 ;
-      RECT 24.695 4.22 24.985 7.12 ;
-      RECT 30.415 4.22 30.705 7.12 ;
-      RECT 41.335 4.22 41.625 7.12 ;
-      RECT 24.985 4.22 30.205 4.42 ;
-      RECT 25.195 4.63 30.415 4.83 ;
-      RECT 24.985 5.04 30.205 5.24 ;
-      RECT 25.195 5.45 30.415 5.65 ;
-      RECT 24.985 5.86 30.205 6.06 ;
-      RECT 25.195 6.27 30.415 6.47 ;
-      RECT 24.985 6.68 30.205 6.88 ;
-      RECT 30.705 4.22 41.125 4.42 ;
-      RECT 30.915 4.63 41.335 4.83 ;
-      RECT 30.705 5.04 41.125 5.24 ;
-      RECT 30.915 5.45 41.335 5.65 ;
-      RECT 30.705 5.86 41.125 6.06 ;
-      RECT 30.915 6.27 41.335 6.47 ;
-      RECT 30.705 6.68 41.125 6.88 ;
-      RECT 4.91 1.42 5.11 1.71 ;
-      RECT 4.91 1.105 5.11 1.665 ;
-      RECT 4.91 1.105 14.54 1.305 ;
-      RECT 8.075 0.965 8.275 1.305 ;
-      RECT 8.075 0.92 8.275 1.21 ;
-      RECT 10.625 1.105 10.825 2.665 ;
-      RECT 10.625 2.42 10.825 2.71 ;
-      RECT 6.93 1.105 7.13 4.895 ;
-      RECT 6.93 4.65 7.13 4.94 ;
-      RECT 11.9 1.105 12.1 4.895 ;
-      RECT 11.9 4.65 12.1 4.94 ;
-      RECT 14.34 1.105 14.54 3.205 ;
-      RECT 14.34 2.815 14.54 3.105 ;
-      RECT 4.91 5.8 5.11 6.09 ;
-      RECT 4.91 5.845 13.32 6.045 ;
-      RECT 6.11 2.665 6.31 6.045 ;
-      RECT 6.11 2.62 6.31 2.91 ;
-      RECT 13.12 2.665 13.32 6.045 ;
-      RECT 13.12 2.62 13.32 2.91 ;
-      RECT 13.12 4.455 13.32 4.745 ;
-      RECT 0.66 2.335 0.86 2.985 ;
-      RECT 0.615 2.335 0.905 2.535 ;
-      RECT 1.68 1.665 1.88 2.385 ;
-      RECT 4.4 1.255 4.6 1.975 ;
-      RECT 14.295 1.105 14.585 1.305 ;
-      RECT 0.615 5.025 0.905 5.225 ;
-      RECT 11.9 4.695 12.1 5.635 ;
-      RECT 11.855 5.435 12.145 5.635 ;
-      RECT 13.075 5.845 13.365 6.045 ;
-      RECT 4.4 5.995 4.6 6.715 ;
-      RECT 1.17 6.405 1.37 7.125 ;
+      RECT 1.42 1.7 1.62 5.53 ;
+      RECT 3.9 5.33 4.1 5.86 ;
+      RECT 1.42 5.285 1.62 5.575 ;
+      RECT 3.9 5.285 4.1 5.575 ;
+      RECT 1.42 1.655 1.62 1.945 ;
+      RECT 3.9 5.4 4.1 6.12 ;
+      RECT 1.83 0.95 2.03 1.67 ;
+      RECT 3.39 1.21 3.59 7.27 ;
+      RECT 3.39 1.165 3.59 1.455 ;
+      RECT 3.39 4.515 3.59 4.805 ;
+      RECT 2.85 0.7 3.05 6.35 ;
+      RECT 4.55 5.66 4.75 6.35 ;
+      RECT 2.85 6.105 3.05 6.395 ;
+      RECT 4.55 6.105 4.75 6.395 ;
+      RECT 4.55 5.4 4.75 6.12 ;
+      RECT 2.85 2.355 3.05 2.645 ;
+      RECT 2.74 6.15 3.05 6.35 ;
+      RECT 2.74 5.66 2.94 6.35 ;
+      RECT 2.74 5.4 2.94 6.12 ;
+      RECT 2.35 0.39 2.55 5 ;
+      RECT 4.01 0.39 4.21 1.9 ;
+      RECT 2.35 0.345 2.55 0.635 ;
+      RECT 4.01 0.345 4.21 0.635 ;
+      RECT 2.35 4.755 2.55 5.045 ;
+      RECT 4.01 1.655 4.21 1.945 ;
+      RECT 7.74 2.39 7.94 4.455 ;
+      RECT 7.74 4.255 12.025 4.455 ;
+      RECT 7.74 2.345 7.94 2.635 ;
+      RECT 11.78 4.255 12.07 4.455 ;
+      RECT 11.03 3.135 11.23 4.455 ;
+      RECT 11.03 3.09 11.23 3.38 ;
+      RECT 7.71 4.875 7.91 5.17 ;
+      RECT 7.71 4.875 11.77 5.075 ;
+      RECT 11.57 4.875 11.77 6.555 ;
+      RECT 11.57 6.355 15.06 6.555 ;
+      RECT 14.86 4.295 15.06 6.555 ;
+      RECT 7.71 4.71 7.91 5.43 ;
+      RECT 11.57 4.84 11.77 5.13 ;
+      RECT 14.86 4.25 15.06 4.54 ;
+      RECT 23.295 0.39 23.585 1.41 ;
+      RECT 30.405 2.03 30.695 3.05 ;
+      RECT 3.8 2.85 5.34 3.05 ;
+      RECT 4.42 0.39 14.98 0.59 ;
+      RECT 16.02 0.39 23.295 0.59 ;
+      RECT 2.805 0.8 3.18 1 ;
+      RECT 4.42 0.8 14.98 1 ;
+      RECT 16.02 0.8 23.085 1 ;
+      RECT 4.42 1.21 14.98 1.41 ;
+      RECT 16.02 1.21 23.295 1.41 ;
+      RECT 2.805 1.62 3.18 1.82 ;
+      RECT 4.42 1.62 14.98 1.82 ;
+      RECT 16.02 1.62 30.405 1.82 ;
+      RECT 4.42 2.03 7.53 2.23 ;
+      RECT 8.15 2.03 14.98 2.23 ;
+      RECT 16.02 2.03 30.405 2.23 ;
+      RECT 2.805 2.44 3.18 2.64 ;
+      RECT 3.8 2.44 7.53 2.64 ;
+      RECT 8.15 2.44 14.98 2.64 ;
+      RECT 16.02 2.44 30.195 2.64 ;
+      RECT 5.55 2.85 10.82 3.05 ;
+      RECT 16.02 2.85 30.405 3.05 ;
+      RECT 2.805 3.26 3.18 3.46 ;
+      RECT 23.9 4.51 24.19 5.53 ;
+      RECT 3.845 4.51 7.5 4.71 ;
+      RECT 3.845 6.97 14.825 7.17 ;
+      RECT 3.345 6.56 4.34 6.76 ;
+      RECT 4.96 6.56 11.36 6.76 ;
+      RECT 4.96 6.15 11.36 6.35 ;
+      RECT 3.345 5.74 3.69 5.94 ;
+      RECT 4.96 5.74 11.36 5.94 ;
+      RECT 12.92 5.74 14.65 5.94 ;
+      RECT 16.02 5.74 23.9 5.94 ;
+      RECT 4.96 5.33 7.5 5.53 ;
+      RECT 8.12 5.33 12.3 5.53 ;
+      RECT 12.92 5.33 14.98 5.53 ;
+      RECT 16.02 5.33 23.9 5.53 ;
+      RECT 3.345 4.92 3.69 5.12 ;
+      RECT 4.31 4.92 7.5 5.12 ;
+      RECT 12.92 4.92 14.65 5.12 ;
+      RECT 16.02 4.92 23.69 5.12 ;
+      RECT 12.92 4.51 14.98 4.71 ;
+      RECT 16.02 4.51 23.9 4.71 ;
+      RECT 3.345 4.1 7.53 4.3 ;
     LAYER Metal3 ;
-      RECT 0.4 2.335 1.12 2.535 ;
-      RECT 0.66 2.335 16.315 2.535 ;
-      RECT 16.07 2.335 16.36 2.535 ;
-      RECT 1.42 1.925 2.14 2.125 ;
-      RECT 1.68 1.925 41.05 2.125 ;
-      RECT 40.805 1.925 41.095 2.125 ;
-      RECT 4.14 1.515 4.86 1.715 ;
-      RECT 4.4 1.515 30.13 1.715 ;
-      RECT 29.885 1.515 30.175 1.715 ;
-      RECT 14.08 1.105 14.8 1.305 ;
-      RECT 14.34 1.105 24.41 1.305 ;
-      RECT 24.165 1.105 24.455 1.305 ;
-      RECT 0.4 5.025 1.12 5.225 ;
-      RECT 0.66 5.025 16.315 5.225 ;
-      RECT 16.07 5.025 16.36 5.225 ;
-      RECT 11.64 5.435 12.36 5.635 ;
-      RECT 11.9 5.435 24.41 5.635 ;
-      RECT 24.165 5.435 24.455 5.635 ;
-      RECT 12.86 5.845 13.58 6.045 ;
-      RECT 13.12 5.845 24.94 6.045 ;
-      RECT 24.695 5.845 24.985 6.045 ;
-      RECT 4.14 6.255 4.86 6.455 ;
-      RECT 4.4 6.255 30.66 6.455 ;
-      RECT 30.415 6.255 30.705 6.455 ;
-      RECT 0.91 6.665 1.63 6.865 ;
-      RECT 1.17 6.665 41.58 6.865 ;
-      RECT 41.335 6.665 41.625 6.865 ;
+      RECT 1.42 5.33 4.1 5.53 ;
+      RECT 1.375 5.33 1.665 5.53 ;
+      RECT 3.855 5.33 4.145 5.53 ;
+      RECT 1.785 1.21 2.075 1.41 ;
+      RECT 1.83 1.21 3.59 1.41 ;
+      RECT 3.345 1.21 3.635 1.41 ;
+      RECT 2.85 6.15 4.75 6.35 ;
+      RECT 2.805 6.15 3.095 6.35 ;
+      RECT 4.505 6.15 4.795 6.35 ;
+      RECT 2.35 0.39 4.21 0.59 ;
+      RECT 2.305 0.39 2.595 0.59 ;
+      RECT 3.965 0.39 4.255 0.59 ;
+      RECT 23.295 0.39 23.585 1.41 ;
+      RECT 30.405 2.03 30.695 2.64 ;
+      RECT 4.465 0.39 23.295 0.59 ;
+      RECT 2.805 0.8 23.085 1 ;
+      RECT 3.845 1.21 23.295 1.41 ;
+      RECT 2.805 1.62 30.405 1.82 ;
+      RECT 3.305 2.03 30.405 2.23 ;
+      RECT 2.805 2.44 30.195 2.64 ;
+      RECT 14.825 6.15 15.115 7.17 ;
+      RECT 23.9 4.92 24.19 5.53 ;
+      RECT 3.845 6.97 14.825 7.17 ;
+      RECT 3.345 6.56 14.615 6.76 ;
+      RECT 5.005 6.15 14.825 6.35 ;
+      RECT 3.345 5.74 23.9 5.94 ;
+      RECT 4.355 5.33 23.9 5.53 ;
+      RECT 3.345 4.92 23.69 5.12 ;
   END
 END MOLT_LSCI_X1
 END LIBRARY

@@ -46,7 +46,7 @@ MACRO MOLT_TAPH
         RECT 2.36 6.19 5.815 6.35 ;
         RECT 5.525 6.165 5.815 6.375 ;
       LAYER Metal2 ;
-        RECT 5.45 0 5.89 7.56 ;
+        RECT 5.45 0.12 5.89 7.44 ;
       LAYER Metal3 ;
         RECT 0 3.56 6.72 4 ;
     END
@@ -57,7 +57,7 @@ MACRO MOLT_TAPH
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0.83 0 1.27 7.56 ;
+        RECT 0.83 0.12 1.27 7.44 ;
       LAYER Metal3 ;
         RECT 0 2.88 6.72 3.32 ;
         RECT 0 4.24 6.72 4.68 ;

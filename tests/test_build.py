@@ -54,8 +54,7 @@ def input_nmos_width_limit(rules):
     from molt.layout.frame import frame
     n = rules.nm
     bottom = rules.reach_nm("Activ.drawing")[3] + n("pSD.c1") + n("pSD.j")
-    well = min(frame(rules).implant_band[0] + n("pSD.i") - n("NW.c"), frame(rules).row_well_bottom)
-    return well - bottom - n("NW.d")
+    return frame(rules).row_well_bottom - bottom - n("NW.d")
 
 
 @pytest.mark.parametrize("past, builds", [(0, True), (5, False)])
@@ -69,7 +68,7 @@ def test_lsci_input_nmos_keep_their_space_to_the_nwell(past, builds):
     rules = load()
     cell = library_cell("MOLT_LSCI_X1")
     width = input_nmos_width_limit(rules) + past
-    devices = [replace(device, width=width) if device.name in ("MN_I1", "ML1") else device for device in cell.devices]
+    devices = [replace(device, width=width) if device.name == "ML1" else device for device in cell.devices]
     if builds:
         lsci.draw(replace(cell, devices=devices), rules)
     else:
@@ -235,13 +234,12 @@ def test_tap_without_its_decoupling_gates_is_refused():
         taph.sites(replace(cell, devices=cell.devices[:1]), load())
 
 
-@pytest.mark.parametrize("key, device", [("input_n", "MN_I1"), ("input_ladder", "ML1"), ("input_p", "MP_I1"),
-                                         ("precharge", "MLP"), ("output_n", "MN_I2")])
-def test_lsci_refuses_finger_counts_its_layout_does_not_draw(key, device, tmp_path, capsys, monkeypatch):
+@pytest.mark.parametrize("device", ["MN_I1", "MP_D1", "ML0", "MLP", "MR2", "MLK", "ML4", "MN_I2", "MP_I3"])
+def test_lsci_refuses_finger_counts_its_layout_does_not_draw(device, tmp_path, capsys, monkeypatch):
     from molt.topology import lsci
 
-    width, length, fingers = lsci.DRIVES[1][key]
-    monkeypatch.setitem(lsci.DRIVES, 1, dict(lsci.DRIVES[1], **{key: (width, length, 2 * fingers)}))
+    width, length, fingers = lsci.DRIVES[1][device]
+    monkeypatch.setitem(lsci.DRIVES, 1, dict(lsci.DRIVES[1], **{device: (2 * width, length, 2 * fingers)}))
     assert cli.main(["build", "--topology", "lsci", "--out", str(tmp_path)]) == 2
     assert f"draws {device} with {fingers} finger(s), not the {2 * fingers} of the drive table" in capsys.readouterr().err
     assert written(tmp_path) == []
@@ -257,14 +255,41 @@ def test_committed_views_equal_a_fresh_build(tmp_path):
             assert (REPO / folder / name).read_text() == (tmp_path / folder / name).read_text(), f"{folder}/{name} is stale"
 
 
-def test_lsci_capacitors_fall_back_to_the_first_guess_without_a_sizing(tmp_path, monkeypatch):
+def test_lsci_couplers_fall_back_to_the_first_guess_without_a_sizing(tmp_path, monkeypatch):
+    from molt.rules import load
     from molt.topology import library_cell, lsci
 
     monkeypatch.setattr(lsci, "SIZING", tmp_path / "missing_sizing.toml")
-    height = 3000
-    guess, across_n, across_p = lsci.DRIVES[1]["capacitors"]
-    lengths = lsci.capacitor_lengths(library_cell("MOLT_LSCI_X1"), None, height)
-    area = {key: lengths[key] * height * lsci.FIRST_GUESS_FF_PER_UM2 / 1e6 for key in lengths}
-    assert area["cup_half"] == pytest.approx(guess / 2, rel=1e-3)
-    assert area["across_n"] == pytest.approx(across_n, rel=1e-3)
-    assert area["across_p"] == pytest.approx(across_p, rel=1e-3)
+    rules = load()
+    pitch = rules.nm("Mn.a") + rules.nm("Mn.b")
+    lengths = lsci.coupler_lengths(library_cell("MOLT_LSCI_X1"), rules)
+    rows = {**lsci.LOWER_COUPLERS, **lsci.UPPER_COUPLERS, **{name: [row] for name, row in {**lsci.LOWER_HEADS, **lsci.UPPER_HEADS}.items()}}
+    assert set(lengths) == set(rows) == set(lsci.COUPLERS)
+    for name, length in lengths.items():
+        area = length * 2 * len(rows[name]) * pitch / 1e6
+        assert area * lsci.FIRST_GUESS_FF_PER_UM2 == pytest.approx(lsci.DRIVES[1]["couplers"][name], rel=1e-3)
+
+
+@pytest.mark.parametrize("table, used", [("cl1 = 2000\ncl2 = 9000\ncl3 = 11000\ncr1 = 3000\ncr2 = 5000\ncr3 = 8000\n", True),
+                                         ("cl2 = 9000\ncl3 = 11000\ncr2 = 5000\ncr3 = 8000\n", False)])
+def test_lsci_couplers_take_their_lengths_from_a_complete_sizing(table, used, tmp_path, monkeypatch):
+    from molt.rules import load
+    from molt.topology import library_cell, lsci
+
+    sizing = tmp_path / "sizing.toml"
+    sizing.write_text("[MOLT_LSCI_X1]\n" + table + "\n[MOLT_LSCI_X1.record]\ncommand = \"a sizing run\"\n")
+    monkeypatch.setattr(lsci, "SIZING", sizing)
+    lengths = lsci.coupler_lengths(library_cell("MOLT_LSCI_X1"), load())
+    assert (lengths == {"cl1": 2000, "cl2": 9000, "cl3": 11000, "cr1": 3000, "cr2": 5000, "cr3": 8000}) == used
+
+
+def test_lsci_bare_coupler_loses_its_fingers_and_keeps_the_cell(monkeypatch):
+    from molt.rules import load
+    from molt.topology import library_cell, lsci
+
+    rules, cell = load(), library_cell("MOLT_LSCI_X1")
+    full = lsci.draw(cell, rules)
+    monkeypatch.setattr(lsci, "BARE", ("cl3",))
+    bare = lsci.draw(cell, rules)
+    assert bare.boundary == full.boundary
+    assert len(bare.boxes("Metal3")) < len(full.boxes("Metal3"))

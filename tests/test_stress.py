@@ -153,7 +153,8 @@ def test_reversed_device_has_the_same_class_peaks():
 @pytest.mark.parametrize("cell, title", [(cell, title) for cell in CELLS for title in CELLS[cell].scenarios])
 def test_scenario_stimulus_is_monotonic(cell, title):
     scenario = CELLS[cell].scenarios[title]
-    supplies, logic, stop = stimulus(scenario, {supply: 1.0 for supply in CELLS[cell].supplies})
+    supplies, logic, stop = stimulus(scenario, {supply: 1.0 for supply in CELLS[cell].supplies},
+                                     pair=CELLS[cell].window)
 
     for points in [refined(logic, scenario.edge / 4), *supplies.values()]:
         times = [time for time, _ in points]
@@ -209,7 +210,7 @@ def test_offset_moves_a_supply_from_its_corner_value():
         supply_levels(cell, scenario, environment, {}, {"VDDIO": 0.1})
 
 
-LSCI_NETS = {"nl1", "nl2", "nl3", "nr1", "nr2", "nr3", "in_b", "VDD", "VDDH", "VSS", "A", "Y"}
+LSCI_NETS = {"nl1", "nl2", "nl3", "nr0", "nr1", "nr2", "nr3", "in_b", "d1", "d2", "d3", "VDD", "VDDH", "VSS", "A", "Y"}
 LSCI_PORTS = {"a", "y", "vdd", "vddh", "vss"}
 
 
@@ -223,7 +224,8 @@ def lsci_rest(title, levels=None, window=None, nets=LSCI_NETS):
 def test_toggles_start_from_the_state_a_falling_input_leaves():
     line = lsci_rest("toggle_500m")
     assert line.startswith(".nodeset")
-    for setting in ("v(xdut.nl1)=1.2", "v(xdut.nl2)=2.4", "v(xdut.nl3)=2.4", "v(xdut.nr1)=0", "v(xdut.nr2)=0",
+    for setting in ("v(xdut.in_b)=1.2", "v(xdut.d1)=0", "v(xdut.d2)=1.2", "v(xdut.d3)=0", "v(xdut.nr0)=0",
+                    "v(xdut.nl1)=1.2", "v(xdut.nl2)=2.4", "v(xdut.nl3)=2.4", "v(xdut.nr1)=0", "v(xdut.nr2)=0",
                     "v(xdut.nr3)=1.2", "v(y)=1.2"):
         assert setting in line.split()
 
@@ -447,7 +449,8 @@ def test_tap_scenarios_by_hand(tmp_path, monkeypatch, capsys):
 def test_lshv_has_the_scenarios_of_lsci_outside_the_window():
     lshv = CELLS["MOLT_LSHV_X1"].scenarios
     lsci = CELLS["MOLT_LSCI_X1"].scenarios
-    assert lshv == {title: scenario for title, scenario in lsci.items() if "window" not in title}
+    assert lshv == {title: scenario for title, scenario in lsci.items()
+                    if "window" not in title and "leading" not in title}
 
 
 def test_bench_commands_run_every_scenario_of_each_cell():
@@ -477,3 +480,55 @@ def test_deck_runs_ngspice_on_one_thread(tmp_path):
     control = lines[lines.index(".control") + 1:lines.index(".endc")]
     assert "set num_threads=1" in control
     assert control.index("set num_threads=1") < control.index("run")
+
+
+# supply lead and input pulses
+
+def test_leading_supply_runs_ahead_by_the_lead_and_no_more():
+    scenario = CELLS["MOLT_LSCI_X1"].scenarios["power_up_vddh_leading"]
+    supplies, _, _ = stimulus(scenario, {"VDD": 1.2, "VDDH": 2.4}, pair=("VDDH", "VDD"))
+    times = sorted({time for points in supplies.values() for time, _ in points})
+
+    def level(points, time):
+        for (t1, v1), (t2, v2) in zip(points, points[1:]):
+            if t1 <= time <= t2:
+                return v1 + (v2 - v1) * (time - t1) / (t2 - t1)
+        return points[-1][1]
+
+    gaps = [level(supplies["VDDH"], time) - level(supplies["VDD"], time) for time in times]
+    assert max(gaps) == pytest.approx(1.32)
+    assert gaps[-1] == pytest.approx(1.2)
+    assert supplies["VDDH"][-1][1] == 2.4 and supplies["VDD"][-1][1] == 1.2
+
+
+def test_leading_supply_at_the_fast_supplies_keeps_the_whole_lead():
+    scenario = CELLS["MOLT_LSCI_X1"].scenarios["power_up_vddh_leading"]
+    supplies, _, _ = stimulus(scenario, {"VDD": 1.32, "VDDH": 2.64}, pair=("VDDH", "VDD"))
+    assert supplies["VDDH"][2][0] == supplies["VDD"][1][0]
+    assert (supplies["VDDH"][2][1], supplies["VDD"][1][1]) == (pytest.approx(1.32), 0.0)
+
+
+def test_leading_supply_needs_the_pair_and_a_lead_that_reaches():
+    scenario = CELLS["MOLT_LSCI_X1"].scenarios["power_up_vddh_leading"]
+    with pytest.raises(StressError, match="supply pair"):
+        stimulus(scenario, {"VDD": 1.2, "VDDH": 2.4})
+    with pytest.raises(StressError, match="does not bring VDDH"):
+        stimulus(scenario, {"VDD": 1.0, "VDDH": 2.33}, pair=("VDDH", "VDD"))
+    stimulus(scenario, {"VDD": 1.0, "VDDH": 2.32}, pair=("VDDH", "VDD"))
+
+
+def test_pulses_have_their_widths_and_return_to_the_held_level():
+    scenario = Scenario("pulses", pulses=(70e-12, 200e-12), settle=5e-9, edge=20e-12, held="high")
+    _, logic, stop = stimulus(scenario, {"VDD": 1.2})
+    changes = [(time, state) for (time, state), (_, before) in zip(logic[1:], logic) if state != before]
+    assert [state for _, state in changes] == [0, 1, 0, 1]
+    assert changes[1][0] - changes[0][0] == pytest.approx(70e-12)
+    assert changes[3][0] - changes[2][0] == pytest.approx(200e-12)
+    assert logic[-1][1] == 1 and logic[-1][0] < stop
+
+
+def test_pulse_no_longer_than_its_edges_is_refused():
+    with pytest.raises(StressError, match="no longer than"):
+        stimulus(Scenario("pulses", pulses=(20e-12,), edge=20e-12), {"VDD": 1.2})
+    with pytest.raises(StressError, match="at least one pulse"):
+        stimulus(Scenario("pulses"), {"VDD": 1.2})

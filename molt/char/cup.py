@@ -1,4 +1,4 @@
-"""Sizing of the metal capacitors of MOLT_LSCI_X1 from its extraction, and the check of the regenerated cell."""
+"""Sizing of the metal couplers of MOLT_LSCI_X1 from its extraction, and the check of the regenerated cell."""
 
 import argparse
 import os
@@ -10,12 +10,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from molt.char.lsci import DIRECTIONS, Bench, coupling, latch_load, read_extraction
+from molt.char.lsci import COUPLERS, CUP, DIRECTIONS, Bench, coupling, divider_capacitance, read_extraction
 from molt.char.stress import StressError
-from molt.layout.frame import frame
 from molt.rules import load
 from molt.topology import library_cell
-from molt.topology.lsci import DRIVES, SIZING, capacitor_lengths
+from molt.topology import lsci as generator
 
 CELL = "MOLT_LSCI_X1"
 CONFIG = Path("signoff/molt.toml")
@@ -28,19 +27,20 @@ SPICEINIT = Path(KIT, "libs.tech/ngspice/.spiceinit")
 
 FEMTO = 1e-15
 
-# net pairs of each drawn capacitor, by the key of its length; both halves of Cup join the same pair
-PAIRS = {
-    "cup_half": (("in_b", "nl3"),),
-    "across_n": (("nl1", "nl2"), ("nr1", "nr2")),
-    "across_p": (("nl2", "nl3"), ("nr2", "nr3")),
-}
+# Each coupler goes by its schematic name in lower case in the generator, its drive table and the sizing file.
+# The generator must give a target in fF for each of them under DRIVES[drive]["couplers"], where CL3's is only a
+# first guess, coupler_lengths(cell, rules) with the finger length in nm that it draws now for each, and SIZING,
+# the path of the committed sizing file.
+PAIRS = {name.lower(): pair for name, pair in COUPLERS.items()}
+SIZED_BY_DV = CUP.lower()
+SIZING = generator.SIZING
 
 # The agreement row lets the formula read up to 10% above the 0.1 ps step, about 70 mV at the 0.7 V that dV
-# needs here, and I1's own edge gives a smaller step than the forced one, since nl3 loses charge through its
-# devices while I1 slews into Cup. dV must therefore clear the distance to I2's threshold by 0.1 V.
+# needs here, and the chain's own edge gives a smaller step than the forced one, since nl3 loses charge through
+# its devices while D2 slews into Cup. dV must therefore clear the distance to I2's threshold by 0.1 V.
 DV_MARGIN = 0.1
 
-# A regenerated capacitor may differ from its target by this much, in percent.
+# A regenerated coupler may differ from its target by this much, in percent.
 TOLERANCE = 10.0
 
 
@@ -63,12 +63,39 @@ CORNERS = (
 )
 
 
+def first_targets(cell):
+    """Target of each coupler from the generator's drive table, in F."""
+    table = getattr(generator, "DRIVES", {}).get(cell.drive, {}).get("couplers")
+    if not isinstance(table, dict):
+        raise CupError(f"the drive table of {cell.name} has no couplers entry with a target for each of "
+                       f"{', '.join(PAIRS)}")
+    targets = {}
+    for key in PAIRS:
+        value = table.get(key)
+        if not isinstance(value, (int, float)) or not value > 0:
+            raise CupError(f"the drive table of {cell.name} gives no target above 0 fF for {key}")
+        targets[key] = value * FEMTO
+    return targets
+
+
+def drawn_lengths(cell, rules):
+    """Finger length of each coupler that the generator draws now, in nm."""
+    lengths = getattr(generator, "coupler_lengths", None)
+    if lengths is None:
+        raise CupError("the generator of the LSCI family has no coupler_lengths(cell, rules)")
+    found = lengths(cell, rules)
+    missing = [key for key in PAIRS if not isinstance(found.get(key), int) or not found[key] > 0]
+    if missing:
+        raise CupError(f"the generator draws no length above 0 nm for {', '.join(missing)}")
+    return {key: found[key] for key in PAIRS}
+
+
 def cup_needed(cpar, dv, vdd):
     """Cup that gives dV = VDD x Cup / (Cup + Cpar)."""
     if cpar < 0:
         raise CupError(f"negative Cpar {cpar:.4g} F")
     if not 0 < dv < vdd:
-        raise CupError(f"a step of {dv:.4f} V cannot come from a swing of {vdd:.4f} V on in_b")
+        raise CupError(f"a step of {dv:.4f} V cannot come from a swing of {vdd:.4f} V on d2")
     return cpar * dv / (vdd - dv)
 
 
@@ -76,7 +103,9 @@ def cup_needed(cpar, dv, vdd):
 class Requirement:
     corner: Corner
     threshold: float
+    direction: str
     cpar: float
+    through: float
 
     @property
     def distance(self):
@@ -91,18 +120,30 @@ class Requirement:
     def cup(self):
         return cup_needed(self.cpar, self.dv, self.corner.vdd)
 
+    @property
+    def direct(self):
+        """CL3, the part of Cup that d2's share through the ladder leaves to the coupler onto nl3."""
+        return self.cup - self.through
 
-def requirement(corner, threshold, cpars):
-    """Requirement at a corner from I2's threshold and Cpar before each direction's step, the larger Cpar taken."""
+
+def requirement(corner, threshold, loads):
+    """Requirement at a corner from I2's threshold and nl3's divider before each direction's step, the direction
+    that needs the larger CL3 taken."""
     if not corner.vdd < threshold < corner.vddh:
         raise CupError(f"{corner.name}: I2's threshold {threshold:.4f} V lies outside {corner.vdd:.3f} to "
                        f"{corner.vddh:.3f} V")
-    return Requirement(corner, threshold, max(cpars.values()))
+    needs = [Requirement(corner, threshold, direction, load.cpar, load.through) for direction, load in loads.items()]
+    need = max(needs, key=lambda need: need.direct)
+    if not need.direct > 0:
+        raise CupError(f"{corner.name}: d2's share through the ladder, {need.through / FEMTO:.3f} fF, already "
+                       f"gives the {need.cup / FEMTO:.3f} fF of Cup that a step of {need.dv:.4f} V needs, which "
+                       f"leaves no size for CL3")
+    return need
 
 
 def worse(requirements):
-    """The requirement that needs the larger Cup."""
-    return max(requirements, key=lambda requirement: requirement.cup)
+    """The requirement that needs the larger CL3."""
+    return max(requirements, key=lambda requirement: requirement.direct)
 
 
 def scaled(length, target, extracted, grid):
@@ -120,7 +161,7 @@ def scaled(length, target, extracted, grid):
 def solved(earlier_length, earlier_value, length, value, target, grid):
     """Length on the straight line through two extractions that gives the target, on the grid.
 
-    The line's offset is the coupling between the capacitor's nets that lies outside the capacitor."""
+    The line's offset is the coupling between the coupler's nets that lies outside the coupler."""
     if length == earlier_length:
         raise CupError("two extractions at one length give no slope")
     slope = (value - earlier_value) / (length - earlier_length)
@@ -129,7 +170,7 @@ def solved(earlier_length, earlier_value, length, value, target, grid):
                        f"fingers went from {earlier_length} to {length} nm")
     result = round((target - (value - slope * length)) / slope / grid) * grid
     if result < grid:
-        raise CupError(f"the wiring outside the capacitor alone exceeds the target of {target / FEMTO:.3f} fF")
+        raise CupError(f"the wiring outside the coupler alone exceeds the target of {target / FEMTO:.3f} fF")
     return result
 
 
@@ -138,17 +179,13 @@ def deviation(value, target):
 
 
 def farthest(rows):
-    """The row whose capacitor lies farthest from its target."""
+    """The row whose coupler lies farthest from its target."""
     return max(rows, key=lambda row: abs(row["deviation"]))
 
 
 def compared(found, targets):
-    rows = []
-    for key, pairs in PAIRS.items():
-        for pair, value in zip(pairs, found[key]):
-            rows.append({"key": key, "pair": pair, "value": value, "target": targets[key],
-                         "deviation": deviation(value, targets[key])})
-    return rows
+    return [{"key": key, "pair": pair, "value": found[key], "target": targets[key],
+             "deviation": deviation(found[key], targets[key])} for key, pair in PAIRS.items()]
 
 
 def within(rows):
@@ -156,45 +193,34 @@ def within(rows):
 
 
 def capacitances(extraction):
-    """Extracted capacitance of each drawn capacitor, by the key of its length, in the order of PAIRS."""
-    extraction.require(*sorted({net for pairs in PAIRS.values() for pair in pairs for net in pair}))
+    """Extracted capacitance between the nets of each coupler, by its key."""
+    extraction.require(*sorted({net for pair in PAIRS.values() for net in pair}))
     found = {}
-    for key, pairs in PAIRS.items():
-        found[key] = [coupling(extraction.capacitors, *pair) for pair in pairs]
-        for pair, value in zip(pairs, found[key]):
-            if value <= 0:
-                raise CupError(f"{extraction.path} has no capacitor between {pair[0]} and {pair[1]}")
+    for key, pair in PAIRS.items():
+        found[key] = coupling(extraction.capacitors, *pair)
+        if found[key] <= 0:
+            raise CupError(f"{extraction.path} has no capacitor between {pair[0]} and {pair[1]} ({key})")
     return found
 
 
-def mean(values):
-    return sum(values) / len(values)
-
-
-def drawn_lengths(cell, rules):
-    """Finger lengths that the generator draws now, as its capacitor chains below the VDD rail would get them."""
-    fr = frame(rules)
-    rail_half = fr.rail_width // 2
-    height = fr.middle - 2 * rail_half - 2 * rules.nm("M1.e")
-    return {key: rules.snap_up(value) for key, value in capacitor_lengths(cell, rules, height).items()}
-
-
-def targets(cell, cup):
-    _, across_n, across_p = DRIVES[cell.drive]["capacitors"]
-    return {"cup_half": cup, "across_n": across_n * FEMTO, "across_p": across_p * FEMTO}
+def targets(cell, direct):
+    """Each coupler's target. CL3 also kicks the cascodes away from their peaks, which the stress rows judge, so
+    it is sized to the larger of the dV need and the drive table's value."""
+    first = first_targets(cell)
+    return {**first, SIZED_BY_DV: max(direct, first[SIZED_BY_DV])}
 
 
 def sized(lengths, found, goals, grid, earlier=None):
-    """New lengths from the mean of each capacitor's extracted instances: scaled by target over extracted, or
-    solved on the line through an earlier extraction at another length."""
+    """New lengths: scaled by target over extracted, or solved on the line through an earlier extraction at
+    another length."""
     result = {}
     for key in PAIRS:
-        value = mean(found[key])
         if earlier and earlier["lengths"][key] != lengths[key]:
-            result[key] = solved(earlier["lengths"][key], earlier["values"][key], lengths[key], value, goals[key], grid)
+            result[key] = solved(earlier["lengths"][key], earlier["values"][key], lengths[key], found[key],
+                                 goals[key], grid)
         else:
-            result[key] = scaled(lengths[key], goals[key], value, grid)
-    return result
+            result[key] = scaled(lengths[key], goals[key], found[key], grid)
+    return {key: result[key] for key in PAIRS}
 
 
 def femto(value):
@@ -215,18 +241,14 @@ def sizing_text(cell, lengths, built, found, goals, requirements, earlier=None):
         f"[{cell.name}.record]",
         f'command = "{COMMAND}"',
         f"built_lengths = {table(built)}",
+        f"extracted_ff = {table({key: femto(found[key]) for key in PAIRS})}",
     ]
-    for key, pairs in PAIRS.items():
-        name = "cup" if key == "cup_half" else key
-        lines.append(f"{name}_ff = {table({'_'.join(pair): femto(value) for pair, value in zip(pairs, found[key])})}")
     if earlier:
         lines += [f"earlier_lengths = {table(earlier['lengths'])}",
                   f"earlier_ff = {table({key: femto(value) for key, value in earlier['values'].items()})}"]
     lines += [
         f"dv_margin_v = {DV_MARGIN}",
-        f"cup_target_ff = {femto(goals['cup_half'])}",
-        f"across_n_target_ff = {femto(goals['across_n'])}",
-        f"across_p_target_ff = {femto(goals['across_p'])}",
+        f"target_ff = {table({key: femto(goals[key]) for key in PAIRS})}",
     ]
     for need in requirements:
         corner = need.corner
@@ -238,9 +260,12 @@ def sizing_text(cell, lengths, built, found, goals, requirements, earlier=None):
             f"vddh_v = {corner.vddh}",
             f"temperature_c = {corner.temperature}",
             f"threshold_v = {need.threshold:.4f}",
+            f'direction = "{need.direction}"',
             f"dv_needed_v = {need.dv:.4f}",
             f"cpar_ff = {femto(need.cpar)}",
+            f"cup_ladder_ff = {femto(need.through)}",
             f"cup_needed_ff = {femto(need.cup)}",
+            f"{SIZED_BY_DV}_needed_ff = {femto(need.direct)}",
         ]
     return "\n".join(lines) + "\n"
 
@@ -248,7 +273,7 @@ def sizing_text(cell, lengths, built, found, goals, requirements, earlier=None):
 def record_of(path, cell):
     path = Path(path)
     if not path.is_file():
-        raise CupError(f"{path} does not exist, so the capacitors of {cell} have not been sized")
+        raise CupError(f"{path} does not exist, so the couplers of {cell} have not been sized")
     try:
         with open(path, "rb") as handle:
             content = tomllib.load(handle)
@@ -260,32 +285,31 @@ def record_of(path, cell):
     return record
 
 
+def recorded_table(path, record, name, kind):
+    """A table of the record with a positive entry of the given kind for each coupler."""
+    entries = record.get(name)
+    values = {key: entries.get(key) if isinstance(entries, dict) else None for key in PAIRS}
+    missing = [key for key, value in values.items() if not isinstance(value, kind) or not value > 0]
+    if missing:
+        raise CupError(f"{path} records no {name} above 0 for {', '.join(missing)}, so it is not a sizing of "
+                       f"the couplers {', '.join(PAIRS)}")
+    return values
+
+
 def earlier_extraction(path, cell):
-    """Lengths and mean capacitances of the extraction that the committed sizing records, or None without a sizing."""
+    """Lengths and capacitances of the extraction that the committed sizing records, or None without a sizing."""
     if not Path(path).is_file():
         return None
     record = record_of(path, cell)
-    lengths, values = record.get("built_lengths"), {}
-    for key, pairs in PAIRS.items():
-        name = "cup" if key == "cup_half" else key
-        entries = record.get(f"{name}_ff", {})
-        found = [entries.get("_".join(pair)) if isinstance(entries, dict) else None for pair in pairs]
-        if not all(isinstance(value, (int, float)) and value > 0 for value in found):
-            raise CupError(f"{path} records no capacitance above 0 for each of {key}'s pairs")
-        values[key] = mean(found) * FEMTO
-    if not isinstance(lengths, dict) or not all(isinstance(lengths.get(key), int) and lengths[key] > 0
-                                                 for key in PAIRS):
-        raise CupError(f"{path} records no built length above 0 for each capacitor")
-    return {"lengths": {key: lengths[key] for key in PAIRS}, "values": values}
+    values = recorded_table(path, record, "extracted_ff", (int, float))
+    lengths = recorded_table(path, record, "built_lengths", int)
+    return {"lengths": lengths, "values": {key: value * FEMTO for key, value in values.items()}}
 
 
 def recorded(path, cell):
-    """Cup's target from the committed sizing's record."""
+    """Each coupler's target from the committed sizing's record."""
     record = record_of(path, cell)
-    value = record.get("cup_target_ff")
-    if not isinstance(value, (int, float)) or not value > 0:
-        raise CupError(f"{path} gives no Cup target above 0 in [{cell}.record]")
-    return value * FEMTO
+    return {key: value * FEMTO for key, value in recorded_table(path, record, "target_ff", (int, float)).items()}
 
 
 def run(command, what):
@@ -334,21 +358,21 @@ def prepared(directory):
 
 
 def simulated(extraction, corner, directory, models):
-    """I2's threshold and Cpar on nl3 at a corner, from the benches on the extracted netlist."""
+    """I2's threshold and nl3's divider at a corner, from the benches on the extracted netlist."""
     folder = directory / corner.name
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(f".lib {models} mos_{corner.process}\n.temp {corner.temperature}\n")
     bench = Bench(extraction, header, folder, corner.vdd, corner.vddh)
-    threshold = bench.threshold()
+    threshold = bench.thresholds()["I2"]
     steps, _ = bench.agreement()
-    cpars = {direction: latch_load(extraction.capacitors, steps[direction]["device"]).total
+    loads = {direction: divider_capacitance(extraction.capacitors, steps[direction]["device"])
              for direction in DIRECTIONS}
-    return requirement(corner, threshold, cpars)
+    return requirement(corner, threshold, loads)
 
 
 def print_rows(rows):
-    print(f"{'capacitor':10} {'nets':10} {'extracted_ff':>12} {'target_ff':>10} {'deviation_pct':>13}")
+    print(f"{'coupler':10} {'nets':10} {'extracted_ff':>12} {'target_ff':>10} {'deviation_pct':>13}")
     for row in rows:
         print(f"{row['key']:10} {'-'.join(row['pair']):10} {row['value'] / FEMTO:12.3f} {row['target'] / FEMTO:10.3f} "
               f"{row['deviation']:13.2f}")
@@ -366,12 +390,14 @@ def size(directory):
     with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
         requirements = list(pool.map(lambda corner: simulated(extraction, corner, directory, models), CORNERS))
     for need in requirements:
-        print(f"{need.corner.name}: threshold {need.threshold:.4f} V, dV needed {need.dv:.4f} V, "
-              f"Cpar {need.cpar / FEMTO:.3f} fF, Cup needed {need.cup / FEMTO:.3f} fF")
+        print(f"{need.corner.name}: threshold {need.threshold:.4f} V, dV needed {need.dv:.4f} V as nl3 steps to "
+              f"{need.direction}, Cpar {need.cpar / FEMTO:.3f} fF, Cup needed {need.cup / FEMTO:.3f} fF, of which "
+              f"{need.through / FEMTO:.3f} fF come through the ladder and {need.direct / FEMTO:.3f} fF from "
+              f"{SIZED_BY_DV}")
     binding = worse(requirements)
-    print(f"Cup is sized for the {binding.corner.name} corner.")
+    print(f"{SIZED_BY_DV} is sized for the {binding.corner.name} corner.")
 
-    goals = targets(cell, binding.cup)
+    goals = targets(cell, binding.direct)
     lengths = sized(built, found, goals, rules.grid, earlier)
     print_rows(compared(found, goals))
     for key in PAIRS:
@@ -385,7 +411,7 @@ def size(directory):
 
 def check(directory):
     cell, rules = library_cell(CELL), load()
-    goals = targets(cell, recorded(SIZING, CELL))
+    goals = recorded(SIZING, CELL)
     built = drawn_lengths(cell, rules)
     found = capacitances(extracted(directory, build=False))
     rows = compared(found, goals)
@@ -400,9 +426,9 @@ def check(directory):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m molt.char.cup",
-                                     description=f"Sizes the metal capacitors of {CELL} from its extraction and "
+                                     description=f"Sizes the metal couplers of {CELL} from its extraction and "
                                                  f"writes {SIZING.name}, or with --check compares the built cell's "
-                                                 f"capacitors with their targets.")
+                                                 f"couplers with their targets.")
     parser.add_argument("--check", action="store_true", help="extract the current build and compare, no sizing")
     parser.add_argument("--directory", type=Path, default=DIRECTORY, help=f"work folder, default {DIRECTORY}")
     options = parser.parse_args(argv)

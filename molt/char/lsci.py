@@ -1,4 +1,4 @@
-"""Sign-off benches of the LSCI family: I2's threshold, static switching without Cup, and dV."""
+"""Sign-off benches of the LSCI family: inverter thresholds, static switching without couplers, and dV."""
 
 import argparse
 import bisect
@@ -16,13 +16,29 @@ from molt.char.stress import (StressError, check_finished, logical_lines, parse_
 CELL = "MOLT_LSCI_X1"
 PORTS = ("A", "Y", "VDD", "VDDH", "VSS")
 
-INPUT_NET = "in_b"
+KICK_NET = "d2"
 LATCH_NET = "nl3"
 
+# metal couplers by their schematic names, each from a stage of the input chain onto a ladder node
+COUPLERS = {
+    "CL1": ("d2", "nl1"),
+    "CL2": ("d2", "nl2"),
+    "CL3": ("d2", "nl3"),
+    "CR1": ("d1", "nr1"),
+    "CR2": ("d1", "nr2"),
+    "CR3": ("d1", "nr3"),
+}
+CUP = "CL3"
+DRIVERS = ("d1", "d2")
+LADDER_NETS = ("nl1", "nl2", "nl3", "nr1", "nr2", "nr3")
+
+# I2 closes the latch, since its output nr3 is ML4's gate, and I3 drives Y.
+INVERTERS = {"I2": "nr3", "I3": "Y"}
+
 # No device moves charge during a 0.1 ps step, so every inner node keeps its charge and loads nl3 only through
-# its own capacitance. The ladder nodes are joined by the capacitors across the cascodes and are reduced together.
-# An extraction without one of them is refused, since a ladder net under another name would count as held
-# wiring on nl3.
+# its own capacitance. The ladder nodes are coupled to nl3 and to each other by their wiring and are reduced
+# together. An extraction without one of them is refused, since a ladder net under another name would count as
+# held wiring on nl3.
 FLOATING_NETS = ("nl1", "nl2", "nr1", "nr2", "nr3")
 
 LOAD = 10e-15
@@ -50,8 +66,8 @@ SWEEP_STEP = 1e-3
 SETTLE_WINDOW = 2e-9
 SETTLE_TOLERANCE = 1e-3
 
-# PSP op-point quantities per terminal
-QUANTITIES = ("cgg", "cgsol", "cgdol", "cdd", "css", "cjd", "cjs", "cbb", "sdint")
+# PSP op-point quantities per terminal, with the bulk's cross terms for a source or drain tied to the bulk
+QUANTITIES = ("cgg", "cgsol", "cgdol", "cdd", "css", "cjd", "cjs", "cbb", "csb", "cbs", "cdb", "cbd", "sdint")
 
 DIRECTIONS = ("fall", "rise")
 
@@ -169,46 +185,61 @@ def wiring(capacitors, net, excluded=()):
 
 
 @dataclass(frozen=True)
-class LatchLoad:
-    """Cpar on nl3 in three parts: wiring to nets that hold still, device terminals, and the floating nets' share."""
+class Divider:
+    """nl3's capacitance with the floating ladder nets reduced, in the two capacitors of equation 1.
+
+    Cup is the extracted d2-nl3 capacitance plus the part of d2's couplings onto the floating nets that reaches
+    nl3 through them, since those couplings step with d2. Cpar is the rest of nl3's reduced capacitance, to nets
+    that hold still: wiring, device terminals and the floating nets' share."""
+    direct: float
+    through: float
     wiring: float
     device: float
     floating: float
 
     @property
-    def total(self):
+    def cup(self):
+        return self.direct + self.through
+
+    @property
+    def cpar(self):
         return self.wiring + self.device + self.floating
 
 
-def floating_share(capacitors, device, net, floating):
-    """Capacitance that the floating nets add to net, with every other net held.
+def reduced(capacitors, device, net, driven, floating):
+    """Capacitance that the floating nets add to net, and the part of it that ends on the driven net.
 
-    The floating nets are eliminated from the capacitance matrix (a Schur complement). For one floating net this
-    is its coupling to net in series with its capacitance to everything else."""
+    The floating nets are eliminated from the capacitance matrix (a Schur complement), every net but net and
+    driven held. For one floating net the first is its coupling to net in series with its capacitance to
+    everything else, and the second is its coupling to net times its coupling to driven over its own
+    capacitance."""
     # only the floating nets that reach net through other floating nets take part
     present = [other for other in floating if coupling(capacitors, net, other) > 0]
     for other in present:
         present += [third for third in floating
                     if third not in present and coupling(capacitors, other, third) > 0]
     if not present:
-        return 0.0
+        return 0.0, 0.0
     size = len(present)
     matrix = numpy.zeros((size, size))
     linked = numpy.zeros(size)
+    kicked = numpy.zeros(size)
     for row, other in enumerate(present):
         own = wiring(capacitors, other) + device[other]
         if own < 0:
             raise BenchError(f"negative capacitance on {other} ({own:.4g} F)")
         matrix[row, row] = own
         linked[row] = coupling(capacitors, net, other)
+        kicked[row] = coupling(capacitors, driven, other)
         for column, third in enumerate(present):
             if column != row:
                 matrix[row, column] = -coupling(capacitors, other, third)
-    return float(linked.sum() - linked @ numpy.linalg.solve(matrix, linked))
+    share = numpy.linalg.solve(matrix, linked)
+    return float(linked.sum() - linked @ share), float(kicked @ share)
 
 
-def latch_load(capacitors, device, net=LATCH_NET, source=INPUT_NET, floating=FLOATING_NETS):
-    """Cpar on net, given the op-point capacitance of the device terminals on net and on each floating net.
+def divider_capacitance(capacitors, device, net=LATCH_NET, driven=KICK_NET, floating=FLOATING_NETS):
+    """Cup and Cpar on net, given the op-point capacitance of the device terminals on net and on each floating net.
 
     A floating net's own capacitance is its wiring to every net plus its device terminals."""
     for other in floating:
@@ -218,8 +249,9 @@ def latch_load(capacitors, device, net=LATCH_NET, source=INPUT_NET, floating=FLO
     missing = [name for name in (net, *floating) if name not in device]
     if missing:
         raise BenchError(f"no op-point capacitance of the devices on {', '.join(missing)}")
-    held = wiring(capacitors, net, excluded=[source, *floating])
-    return LatchLoad(held, device[net], floating_share(capacitors, device, net, floating))
+    held = wiring(capacitors, net, excluded=[driven, *floating])
+    share, through = reduced(capacitors, device, net, driven, floating)
+    return Divider(coupling(capacitors, driven, net), through, held, device[net], share - through)
 
 
 def write_copy(extraction, path, ports=(), dropped=()):
@@ -243,13 +275,21 @@ def write_copy(extraction, path, ports=(), dropped=()):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def without_coupling(extraction, path, net=INPUT_NET, other=LATCH_NET):
-    extraction.require(net, other)
-    dropped = [capacitor for capacitor in extraction.capacitors if capacitor.joins(net, other)]
-    if not dropped:
-        raise BenchError(f"{extraction.path} has no capacitor between {net} and {other}, so it is not an "
-                         f"extraction of {extraction.cell} with Cup")
-    write_copy(extraction, path, dropped=dropped)
+def without_couplers(extraction, path):
+    """Writes the netlist without any capacitance between d1 or d2 and a ladder net, and returns what it dropped
+    by net pair. An extraction that lacks one of the drawn couplers is refused."""
+    extraction.require(*DRIVERS, *LADDER_NETS)
+    dropped = {}
+    for driver in DRIVERS:
+        for net in LADDER_NETS:
+            found = [capacitor for capacitor in extraction.capacitors if capacitor.joins(driver, net)]
+            if found:
+                dropped[(driver, net)] = found
+    missing = [f"{name} ({driver}-{net})" for name, (driver, net) in COUPLERS.items() if (driver, net) not in dropped]
+    if missing:
+        raise BenchError(f"{extraction.path} has no capacitor for {', '.join(missing)}, so it is not an extraction "
+                         f"of {extraction.cell} with its couplers")
+    write_copy(extraction, path, dropped=[capacitor for found in dropped.values() for capacitor in found])
     return dropped
 
 
@@ -258,20 +298,20 @@ def divider(vdd, cup, cpar):
     if cup < 0 or cpar < 0:
         raise BenchError(f"negative capacitance (Cup {cup:.4g} F, Cpar {cpar:.4g} F)")
     if cup == 0:
-        raise BenchError(f"Cup is 0 F, so {INPUT_NET} does not couple onto {LATCH_NET}")
+        raise BenchError(f"Cup is 0 F, so {KICK_NET} does not couple onto {LATCH_NET}")
     return vdd * cup / (cup + cpar)
 
 
 def relative_error(formula, simulated):
     """Formula against the simulated step, in percent. A step of 0 V or away from switching is refused."""
     if not simulated > 0:
-        raise BenchError(f"the forced step of {INPUT_NET} moved {LATCH_NET} by {simulated * 1e3:.4f} mV toward "
+        raise BenchError(f"the forced step of {KICK_NET} moved {LATCH_NET} by {simulated * 1e3:.4f} mV toward "
                          f"switching, which leaves the formula nothing to agree with")
     return 100 * abs(formula - simulated) / simulated
 
 
-def cup_capacitance(extraction, net=INPUT_NET, other=LATCH_NET):
-    """Cup from the extraction, refused at 0 F, where dV and its agreement would both read 0 V."""
+def cup_capacitance(extraction, net=KICK_NET, other=LATCH_NET):
+    """The extracted capacitance of Cup, refused at 0 F, where the cell would depend on the ladder's share alone."""
     extraction.require(net, other)
     cup = coupling(extraction.capacitors, net, other)
     if not cup > 0:
@@ -281,30 +321,33 @@ def cup_capacitance(extraction, net=INPUT_NET, other=LATCH_NET):
 
 
 def terminal_capacitance(device, net, values):
-    """Own capacitance of the device's terminals on net, from the PSP op-point quantities."""
+    """Own capacitance of the device's terminals on net, from the PSP op-point quantities.
+
+    A source or drain tied to the bulk moves with it, so their cross terms and the junction between them drop
+    out. Any other pair of terminals on one net is refused."""
     roles = [role for role in ("drain", "gate", "source", "bulk") if getattr(device, role).lower() == net.lower()]
-    if len(roles) > 1:
-        raise BenchError(f"{device.name} has {' and '.join(roles)} on {net}. A device with two terminals on the "
-                         f"node needs its cross capacitances, which the bench does not read.")
     if not roles:
         return 0.0
+    if len(roles) > 1 and roles not in (["drain", "bulk"], ["source", "bulk"]):
+        raise BenchError(f"{device.name} has {' and '.join(roles)} on {net}. A device with those terminals on one "
+                         f"node needs cross capacitances that the bench does not read.")
     missing = [quantity for quantity in QUANTITIES if quantity not in values]
     if missing:
         raise BenchError(f"{device.name}: no op-point {', '.join(missing)}")
-    drain = values["cdd"] + values["cgdol"] + values["cjd"]
-    source_side = values["css"] + values["cgsol"] + values["cjs"]
+    if roles == ["gate"]:
+        return values["cgg"] + values["cgsol"] + values["cgdol"]
+    if roles == ["bulk"]:
+        return values["cbb"] + values["cjd"] + values["cjs"]
 
     # PSP swaps its drain and source quantities where the external source is the end at the higher potential
     # (lower for a pMOS), and then reports sdint as -1.
     forward = values["sdint"] >= 0
-    role = roles[0]
-    if role == "gate":
-        return values["cgg"] + values["cgsol"] + values["cgdol"]
-    if role == "drain":
-        return drain if forward else source_side
-    if role == "source":
-        return source_side if forward else drain
-    return values["cbb"] + values["cjd"] + values["cjs"]
+    own = "d" if (roles[0] == "drain") == forward else "s"
+    other = "s" if own == "d" else "d"
+    alone = values[f"c{own}{own}"] + values[f"cg{own}ol"]
+    if len(roles) == 1:
+        return alone + values[f"cj{own}"]
+    return alone + values["cbb"] - values[f"c{own}b"] - values[f"cb{own}"] + values[f"cj{other}"]
 
 
 def latch_devices(extraction, net=LATCH_NET):
@@ -361,7 +404,7 @@ def step_end(waveform, net, end, reads=READS):
     return first - slope * reads[0]
 
 
-def crossing(levels, values, target):
+def crossing(levels, values, target, output="the output"):
     """Level at which values cross target, by linear interpolation; exactly one crossing is accepted."""
     found = []
     for index in range(1, len(levels)):
@@ -374,9 +417,9 @@ def crossing(levels, values, target):
     if values and values[-1] == target:
         found.append(levels[-1])
     if not found:
-        raise BenchError(f"the output never crosses {target:.4f} V in the sweep")
+        raise BenchError(f"{output} never crosses {target:.4f} V in the sweep")
     if len(found) > 1:
-        raise BenchError(f"the output crosses {target:.4f} V {len(found)} times in the sweep "
+        raise BenchError(f"{output} crosses {target:.4f} V {len(found)} times in the sweep "
                          f"({', '.join(f'{level:.4f}' for level in found)} V)")
     return found[0]
 
@@ -411,7 +454,7 @@ def lengthened(attempt, rest=REST, count=RESTS):
 
 
 def forced_steps(waveform, devices, times):
-    """nl3's step toward switching at each forced step of in_b, and the op-point capacitance just before it of the
+    """nl3's step toward switching at each forced step of d2, and the op-point capacitance just before it of the
     device terminals on each net that devices lists."""
     results = {}
     for direction, time in times.items():
@@ -429,14 +472,14 @@ def forced_steps(waveform, devices, times):
 
 
 def own_steps(waveform, vdd, rise, fall):
-    """Rest levels of nl3 before A rises and falls, and nl3's largest move toward switching during in_b's edge."""
+    """Rest levels of nl3 before A rises and falls, and nl3's largest move toward switching during d2's edge."""
     rest = {"high": settled(waveform, LATCH_NET, rise), "low": settled(waveform, LATCH_NET, fall)}
-    settled(waveform, INPUT_NET, rise)
-    settled(waveform, INPUT_NET, fall)
+    settled(waveform, KICK_NET, rise)
+    settled(waveform, KICK_NET, fall)
 
-    # the step ends where in_b has made 90% of its swing
-    low_end = first_time(waveform, INPUT_NET, 0.1 * vdd, rise, falling=True)
-    high_end = first_time(waveform, INPUT_NET, 0.9 * vdd, fall, falling=False)
+    # the step ends where d2 has made 90% of its swing
+    low_end = first_time(waveform, KICK_NET, 0.1 * vdd, rise, falling=True)
+    high_end = first_time(waveform, KICK_NET, 0.9 * vdd, fall, falling=False)
     steps = {
         "fall": rest["high"] - extreme(waveform, LATCH_NET, rise, low_end, lowest=True),
         "rise": extreme(waveform, LATCH_NET, fall, high_end, lowest=False) - rest["low"],
@@ -453,12 +496,14 @@ def least_margin(margins):
     return min(margins, key=lambda direction: margins[direction])
 
 
-def static_margins(threshold, levels):
+def static_margins(thresholds, levels):
+    """Settled levels against the inverter that reads them: nl3 against I2, which closes the latch, and Y against
+    I3, the stage that drives it."""
     return {
-        "nl3_low_margin": threshold - levels["nl3_low"],
-        "nl3_high_margin": levels["nl3_high"] - threshold,
-        "y_low_margin": threshold - levels["y_low"],
-        "y_high_margin": levels["y_high"] - threshold,
+        "nl3_low_margin": thresholds["I2"] - levels["nl3_low"],
+        "nl3_high_margin": levels["nl3_high"] - thresholds["I2"],
+        "y_low_margin": thresholds["I3"] - levels["y_low"],
+        "y_high_margin": levels["y_high"] - thresholds["I3"],
     }
 
 
@@ -512,30 +557,35 @@ class Bench:
         simulate(deck, log)
         return collect(waveform_path, vectors, stop)
 
-    def threshold(self):
-        self.extraction.require(LATCH_NET)
+    def thresholds(self):
+        """Level of nl3 at which the output of I2 (nr3) and that of I3 (Y) pass the middle of VDD and VDDH.
+
+        nl3 is forced as a port and swept from VDD to VDDH with A held high, where the right ladder's foot (MR0
+        and MR1) is off and nothing but I2 drives nr3; with A low the right ladder would pull nr3 against I2."""
+        self.extraction.require(LATCH_NET, *[output for output in INVERTERS.values() if output.upper() not in PORTS])
         copy = self.directory / "lsci_threshold.spice"
         write_copy(self.extraction, copy, ports=[LATCH_NET])
 
-        # I2 alone, nl3 swept
-        lines = self.preamble("threshold of I2, nl3 forced", copy, extra=[LATCH_NET]) + [
-            "VA a 0 DC 0",
+        # nl3 swept, A high
+        lines = self.preamble("thresholds of I2 and I3, nl3 forced", copy, extra=[LATCH_NET]) + [
+            f"VA a 0 DC {self.vdd:.12g}",
             f"V{LATCH_NET.upper()} {LATCH_NET} 0 DC {self.vdd:.12g}",
         ]
-        vectors = {"v(y)": "Y"}
+        vectors = {net_vector(output): output for output in INVERTERS.values()}
         sweep = f"dc V{LATCH_NET.upper()} {self.vdd:.12g} {self.vddh:.12g} {SWEEP_STEP:.6g}"
         waveform = self.run("threshold", lines, vectors, sweep, self.vddh, scale=f"v({LATCH_NET})")
-        return crossing(waveform.time, waveform.voltage("Y"), self.middle)
+        return {inverter: crossing(waveform.time, waveform.voltage(output), self.middle, output)
+                for inverter, output in INVERTERS.items()}
 
     def static(self):
         copy = self.directory / "lsci_static.spice"
-        dropped = without_coupling(self.extraction, copy)
+        dropped = without_couplers(self.extraction, copy)
         ramp = SLOW_EDGE * RAMP
         rise = START
         fall = rise + ramp + HOLD
         stop = fall + ramp + HOLD
         logic = [(0.0, 0.0), (rise, 0.0), (rise + ramp, self.vdd), (fall, self.vdd), (fall + ramp, 0.0)]
-        lines = self.preamble("static switching without Cup", copy) + [
+        lines = self.preamble("static switching without couplers", copy) + [
             *source("VA", "a", logic),
             f"CLOAD y 0 {LOAD:.6g}",
         ]
@@ -553,16 +603,16 @@ class Bench:
         return levels, dropped
 
     def agreement(self):
-        """nl3's step when in_b is forced through VDD in 0.1 ps, the op-point capacitances just before it, and the
+        """nl3's step when d2 is forced through VDD in 0.1 ps, the op-point capacitances just before it, and the
         rest that let nl3 settle."""
-        self.extraction.require(INPUT_NET, LATCH_NET, *FLOATING_NETS)
+        self.extraction.require(KICK_NET, LATCH_NET, *FLOATING_NETS)
         devices = {net: latch_devices(self.extraction, net) for net in (LATCH_NET, *FLOATING_NETS)}
         copy = self.directory / "lsci_agreement.spice"
-        write_copy(self.extraction, copy, ports=[INPUT_NET])
+        write_copy(self.extraction, copy, ports=[KICK_NET])
         return lengthened(lambda rest: self.forced_run(copy, devices, rest))
 
     def forced_run(self, copy, devices, rest):
-        # rest high, step down, rest low, step up
+        # d2 is the inverse of A, as the chain drives it: rest high, step down, rest low, step up
         edge = OWN_EDGE * RAMP
         fall_step = START + edge + rest
         rise_edge = fall_step + STEP + START
@@ -573,14 +623,14 @@ class Bench:
         forced = [(0.0, 0.0), (START, 0.0), (START + edge, self.vdd), (fall_step, self.vdd), (fall_step + STEP, 0.0),
                   *[(fall_step + STEP + read, 0.0) for read in READS], (rise_step, 0.0),
                   (rise_step + STEP, self.vdd), *[(rise_step + STEP + read, self.vdd) for read in READS]]
-        lines = self.preamble("dV agreement, in_b forced", copy, extra=[INPUT_NET]) + [
+        lines = self.preamble("dV agreement, d2 forced", copy, extra=[KICK_NET]) + [
             *source("VA", "a", logic),
-            *source(f"V{INPUT_NET.upper()}", INPUT_NET, forced),
+            *source(f"V{KICK_NET.upper()}", KICK_NET, forced),
             f"CLOAD y 0 {LOAD:.6g}",
         ]
 
         # nets and op-point quantities to save
-        vectors = {net_vector(net, forced=[INPUT_NET]): net for net in (INPUT_NET, LATCH_NET)}
+        vectors = {net_vector(net, forced=[KICK_NET]): net for net in (KICK_NET, LATCH_NET)}
         for device in {device.name: device for on_net in devices.values() for device in on_net}.values():
             vectors.update({quantity_vector(device, quantity): f"{device.name}.{quantity}" for quantity in QUANTITIES})
         lines += wrapped(".save", vectors)
@@ -588,9 +638,9 @@ class Bench:
         return forced_steps(waveform, devices, {"fall": fall_step, "rise": rise_step})
 
     def own_edge(self):
-        """nl3's rest levels and its step when A switches with a fast edge and I1 drives in_b, nothing forced, and
-        the rest that let nl3 settle."""
-        self.extraction.require(INPUT_NET, LATCH_NET)
+        """nl3's rest levels and its step when A switches with a fast edge and the input chain drives d2, nothing
+        forced, and the rest that let nl3 settle."""
+        self.extraction.require(KICK_NET, LATCH_NET)
         return lengthened(self.own_run)
 
     def own_run(self, rest):
@@ -606,7 +656,7 @@ class Bench:
             *source("VA", "a", refined(logic, edge / 10, follow=1e-9)),
             f"CLOAD y 0 {LOAD:.6g}",
         ]
-        vectors = {net_vector(net): net for net in ("A", INPUT_NET, LATCH_NET, "Y")}
+        vectors = {net_vector(net): net for net in ("A", KICK_NET, LATCH_NET, "Y")}
         lines += wrapped(".save", vectors)
         waveform = self.run("own_edge", lines, vectors, f"tran 1p {stop:.12g} 0 100p", stop)
         return own_steps(waveform, self.vdd, rise, fall)
@@ -624,19 +674,31 @@ def figure(name, value, digits=5):
 
 
 def run_threshold(bench):
-    threshold = bench.threshold()
-    figure("threshold_v", threshold)
+    thresholds = bench.thresholds()
+    figure("threshold_v", thresholds["I2"])
+    figure("output_threshold_v", thresholds["I3"])
+
+
+def removal_report(dropped):
+    total = sum(capacitor.value for found in dropped.values() for capacitor in found)
+    lines = [f"removed {total * 1e15:.3f} fF between {' and '.join(DRIVERS)} and the ladder nets:"]
+    for (driver, net), found in dropped.items():
+        name = next((name for name, pair in COUPLERS.items() if pair == (driver, net)), "wiring")
+        lines.append(f"  {driver}-{net} {name}: {sum(capacitor.value for capacitor in found) * 1e15:.3f} fF in "
+                     f"{', '.join(capacitor.name for capacitor in found)}")
+    return lines
 
 
 def run_static(bench):
     levels, dropped = bench.static()
-    threshold = bench.threshold()
-    print(f"removed Cup as {', '.join(capacitor.name for capacitor in dropped)} "
-          f"({sum(capacitor.value for capacitor in dropped) * 1e15:.3f} fF)")
-    figure("threshold_v", threshold)
+    thresholds = bench.thresholds()
+    print("\n".join(removal_report(dropped)))
+    print("nl3 is judged against the threshold of I2, Y against that of I3.")
+    figure("threshold_v", thresholds["I2"])
+    figure("output_threshold_v", thresholds["I3"])
     for name, value in levels.items():
         figure(f"{name}_v", value)
-    for name, value in static_margins(threshold, levels).items():
+    for name, value in static_margins(thresholds, levels).items():
         figure(name, value)
 
 
@@ -645,20 +707,23 @@ def run_dv(bench):
     cup = cup_capacitance(bench.extraction)
     bench.extraction.require(*FLOATING_NETS)
 
-    threshold = bench.threshold()
+    threshold = bench.thresholds()["I2"]
     agreement, forced_rest = bench.agreement()
     (rest, steps), own_rest = bench.own_edge()
 
     # formula against simulation in each direction
     formula, errors, loads = {}, {}, {}
     for direction in DIRECTIONS:
-        loads[direction] = latch_load(capacitors, agreement[direction]["device"])
-        formula[direction] = divider(bench.vdd, cup, loads[direction].total)
+        loads[direction] = divider_capacitance(capacitors, agreement[direction]["device"])
+        formula[direction] = divider(bench.vdd, loads[direction].cup, loads[direction].cpar)
         errors[direction] = relative_error(formula[direction], agreement[direction]["step"])
     worse = worse_error(errors)
     margins = own_margins(threshold, rest, steps)
+    print(f"Cup is the extracted {KICK_NET}-{LATCH_NET} capacitance (cup_ff) and the share of {KICK_NET}'s "
+          f"couplings onto {', '.join(FLOATING_NETS)} that reaches {LATCH_NET} through those nets (cup_ladder).")
     print(f"Cpar takes the op-point capacitances of {len(latch_devices(bench.extraction))} devices on {LATCH_NET}, "
-          f"and its capacitors to {', '.join(FLOATING_NETS)} reduced with those nets' own capacitance.")
+          f"its wiring to held nets, and its capacitors to {', '.join(FLOATING_NETS)} reduced with those nets' own "
+          f"capacitance.")
     print(f"The rests before the forced steps lasted {forced_rest * 1e9:.0f} ns, those before A's own edges "
           f"{own_rest * 1e9:.0f} ns.")
     print(f"The agreement figures without a direction are those of the {worse} direction.")
@@ -667,9 +732,11 @@ def run_dv(bench):
     figure("cup_ff", cup * 1e15, 4)
     figure("cpar_wiring_ff", loads[worse].wiring * 1e15, 4)
     for direction in DIRECTIONS:
+        figure(f"cup_ladder_{direction}_ff", loads[direction].through * 1e15, 4)
+        figure(f"cup_total_{direction}_ff", loads[direction].cup * 1e15, 4)
         figure(f"cpar_device_{direction}_ff", loads[direction].device * 1e15, 4)
         figure(f"cpar_floating_{direction}_ff", loads[direction].floating * 1e15, 4)
-        figure(f"cpar_{direction}_ff", loads[direction].total * 1e15, 4)
+        figure(f"cpar_{direction}_ff", loads[direction].cpar * 1e15, 4)
         figure(f"dv_formula_{direction}_v", formula[direction])
         figure(f"dv_simulated_{direction}_v", agreement[direction]["step"])
         figure(f"dv_error_{direction}_pct", errors[direction], 3)

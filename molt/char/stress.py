@@ -71,6 +71,10 @@ class Scenario:
     # upper minus lower supply of the cell's window pair, for static runs
     window: float = None
     max_step: float = 5e-12
+    # in a power-up, how far the window's upper supply runs ahead of the lower one
+    lead: float = None
+    # widths of the pulses that a pulse run puts on the input, each followed by a rest of settle
+    pulses: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -97,6 +101,9 @@ SLOWEST_EDGE = 2.5e-9 * 1.25
 
 RAMP_STEP = 100e-12
 
+# pulses on the input shorter than the input chain's delay, which end before the ladders have settled
+PULSES = (70e-12, 85e-12, 105e-12, 140e-12, 200e-12)
+
 # Corners through each input edge and for a while after it force time points there, so that the coarse step of
 # the ramp runs still resolves the overshoot that follows an edge.
 EDGE_FOLLOW = 200e-12
@@ -113,6 +120,8 @@ CELLS = {
             "toggle_slow": Scenario("toggle", frequency=20e6, cycles=2, edge=SLOWEST_EDGE, max_step=50e-12),
             "power_up": Scenario("power_up", max_step=RAMP_STEP),
             "power_down": Scenario("power_down", held="high", max_step=RAMP_STEP),
+            "pulses": Scenario("pulses", pulses=PULSES, settle=5e-9, held="low"),
+            "pulses_input_high": Scenario("pulses", pulses=PULSES, settle=5e-9, held="high"),
         },
     ),
     # VDDIO has no window against VDD and VDDH, so no ramp here can bound a device that reaches it.
@@ -132,7 +141,8 @@ CELLS = {
     "MOLT_LSCI_X1": Cell(
         supplies=("VDD", "VDDH"),
         window=("VDDH", "VDD"),
-        rest=(("nl1", "VDD"), ("nl2", "VDDH"), ("nl3", "VDDH"), ("nr1", "VSS"), ("nr2", "VSS"), ("nr3", "VDD"),
+        rest=(("in_b", "VDD"), ("d1", "VSS"), ("d2", "VDD"), ("d3", "VSS"), ("nr0", "VSS"),
+              ("nl1", "VDD"), ("nl2", "VDDH"), ("nl3", "VDDH"), ("nr1", "VSS"), ("nr2", "VSS"), ("nr3", "VDD"),
               ("Y", "VDD")),
         scenarios={
             "toggle_500m": Scenario("toggle", frequency=500e6),
@@ -149,6 +159,13 @@ CELLS = {
             "window_low_input_high": Scenario("static", window=-0.3, held="high", max_step=RAMP_STEP),
             "window_high_input_low": Scenario("static", window=1.32, held="low", max_step=RAMP_STEP),
             "window_high_input_high": Scenario("static", window=1.32, held="high", max_step=RAMP_STEP),
+            "power_up_vddh_leading": Scenario("power_up", lead=1.32, held="low", max_step=RAMP_STEP),
+            "power_up_vddh_leading_input_high": Scenario("power_up", lead=1.32, held="high", max_step=RAMP_STEP),
+            "pulses": Scenario("pulses", pulses=PULSES, settle=5e-9, held="low"),
+            "pulses_input_high": Scenario("pulses", pulses=PULSES, settle=5e-9, held="high"),
+            "pulses_window_high": Scenario("pulses", pulses=PULSES, settle=5e-9, held="low", window=1.32),
+            "pulses_window_high_input_high": Scenario("pulses", pulses=PULSES, settle=5e-9, held="high",
+                                                      window=1.32),
         },
     ),
 }
@@ -592,7 +609,32 @@ def toggles(start, state, scenario):
     return points, time, state
 
 
-def stimulus(scenario, levels, window=None):
+def leading(scenario, levels, pair):
+    """Supply ramps in which the window's upper supply rises first by the lead, then both rise together."""
+    if not pair:
+        raise StressError("a power-up with a leading supply needs the cell's supply pair in the bench table")
+    upper, lower = pair
+    lead = min(scenario.lead, levels[upper])
+    if lead < 0 or levels[upper] - levels[lower] > scenario.lead + 1e-9:
+        raise StressError(f"a lead of {scenario.lead:.3f} V does not bring {upper} to {levels[upper]:.3f} V "
+                          f"from {lower} at {levels[lower]:.3f} V")
+    rate = levels[lower] / scenario.ramp
+    start = scenario.settle
+    ahead = start + lead / rate
+    on = ahead + scenario.ramp
+    supplies = {supply: [(0.0, 0.0), (start, 0.0), (on, level)]
+                for supply, level in levels.items()}
+    supplies[lower] = [(0.0, 0.0), (ahead, 0.0), (on, levels[lower])]
+    upper_top = ahead + (levels[upper] - lead) / rate
+    supplies[upper] = [(0.0, 0.0), (start, 0.0), (ahead, lead)]
+    if upper_top > ahead:
+        supplies[upper].append((upper_top, levels[upper]))
+    if max(upper_top, ahead) < on:
+        supplies[upper].append((on, levels[upper]))
+    return supplies, on
+
+
+def stimulus(scenario, levels, window=None, pair=()):
     held = {"low": 0, "high": 1}.get(scenario.held)
     if held is None:
         raise StressError(f"held must be low or high, not {scenario.held}")
@@ -621,8 +663,25 @@ def stimulus(scenario, levels, window=None):
     if scenario.kind == "power_up":
         on = scenario.settle + scenario.ramp
         supplies = {supply: [(0.0, 0.0), (scenario.settle, 0.0), (on, level)] for supply, level in levels.items()}
+        if scenario.lead is not None:
+            supplies, on = leading(scenario, levels, pair)
         points, end, _ = toggles(on + scenario.settle, held, scenario)
         return supplies, [(0.0, held)] + points, end + period
+
+    if scenario.kind == "pulses":
+        if not scenario.pulses:
+            raise StressError("a pulse run needs at least one pulse width")
+        if window:
+            supply, target = window
+            flat[supply] = [(0.0, target)]
+        logic, time = [(0.0, held)], scenario.settle
+        for width in scenario.pulses:
+            if width <= scenario.edge:
+                raise StressError(f"a {width:.4g} s pulse is no longer than its {scenario.edge:.4g} s edges")
+            logic += [(time, held), (time + scenario.edge, 1 - held), (time + width, 1 - held),
+                      (time + width + scenario.edge, held)]
+            time += width + scenario.settle
+        return flat, logic, time
 
     if scenario.kind == "power_down":
         points, end, state = toggles(period, 0, scenario)
@@ -678,10 +737,12 @@ def wrapped(prefix, words):
 def rest_state(cell, scenario, supplies, nets, top):
     """A .nodeset line that starts a run at full supplies from the state that a falling input leaves.
 
-    At the slow corner the latch of MOLT_LSCI_X1 also has a stable state with the input low and the output high,
-    which a power-up can reach, and the operating point may land in either. The ramp scenarios start from 0 V
-    and find their own state."""
-    if not cell.rest or scenario.kind not in ("toggle", "power_down"):
+    The operating point of a latch can land in the state opposite to its input, which the first edge then
+    corrects with a peak of its own that is not part of the scenario. The ramp scenarios start from 0 V and find
+    their own state."""
+    if not cell.rest or scenario.kind not in ("toggle", "power_down", "pulses"):
+        return []
+    if scenario.kind == "pulses" and scenario.held != "low":
         return []
     known = {net.lower() for net in nets} | top
     starting = {supply: points[0][1] for supply, points in supplies.items()}
@@ -704,7 +765,7 @@ def write_deck(path, name, ports, devices, cell, scenario, levels, header, netli
     for role in roles:
         if role not in ports:
             raise StressError(f"{name} has no port {role}, which the bench table drives")
-    supplies, logic, stop = stimulus(scenario, levels, window)
+    supplies, logic, stop = stimulus(scenario, levels, window, cell.window)
     if not cell.input and len({state for _, state in logic}) > 1:
         raise StressError(f"{name} has no input for the {scenario.kind} scenario to toggle")
 

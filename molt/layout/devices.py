@@ -283,3 +283,117 @@ def stack(canvas, x, y, top=2, lower=True):
     for level in range(1, top + 1):
         via(canvas, level, x, y, lower=lower if level == 1 else False, upper=True, area="upper" if level > 1 else True,
             along="y" if level == 1 else "x")
+
+
+@dataclass
+class Row:
+    kind: str
+    activ: list
+    gates: list
+    columns: list
+    strips: list
+    edges: list
+    side: str
+
+    @property
+    def x1(self):
+        return min(box.x1 for box in self.activ)
+
+    @property
+    def x2(self):
+        return max(box.x2 for box in self.activ)
+
+    @property
+    def y1(self):
+        return min(box.y1 for box in self.activ)
+
+    @property
+    def y2(self):
+        return max(box.y2 for box in self.activ)
+
+
+def contact_reach(rules, narrow=False):
+    """Distance from a gate to the middle of the contact column beside it."""
+    cut = rules.nm("Cnt.a")
+    to_gate = rules.nm("Cnt.f")
+    if narrow:
+        to_gate = max(to_gate, rules.nm("Cnt.c") + rules.nm("Gat.d"))
+    return to_gate + cut // 2
+
+
+def row(canvas, kind, x, edge, side, widths, length, spaces, contacted, window=None):
+    """Gates of one length in one diffusion, each with its own width, aligned on one edge.
+
+    The diffusion starts at x and grows from edge upwards (side "bottom") or downwards
+    (side "top"); edge may also list one edge for each gate, for a stepped diffusion. spaces holds the gaps along x: the left end, the space between each
+    pair of gates and the right end. contacted says which of the len(widths) + 1
+    terminals get contacts, and window limits the y range of their Metal1 strips. A
+    terminal beside a gate narrower than a contact with its enclosure gets a dogbone pad,
+    for which the caller must leave the wider spaces of contact_reach(narrow=True).
+    No poly is drawn: gates returns the channel boxes."""
+    rules = canvas.rules
+    if len(spaces) != len(widths) + 1 or len(contacted) != len(widths) + 1:
+        raise LayoutError(f"{canvas.name}: a row of {len(widths)} gates needs {len(widths) + 1} spaces and terminals")
+    cut, around = rules.nm("Cnt.a"), rules.nm("Cnt.c")
+    pad = cut + 2 * around
+
+    edges = list(edge) if isinstance(edge, (list, tuple)) else [edge] * len(widths)
+
+    def extent(width, at):
+        return (at, at + width) if side == "bottom" else (at - width, at)
+
+    gates, left = [], x + spaces[0]
+    for width, space, at in zip(widths, spaces[1:], edges):
+        low, high = extent(width, at)
+        gates.append(Box(left, low, left + length, high))
+        left += length + space
+    right_end = gates[-1].x2 + spaces[-1]
+    columns = [x + spaces[0] - contact_reach(rules, widths[0] < pad)]
+    for gate, space in zip(gates[:-1], spaces[1:-1]):
+        columns.append(rules.snap_down(gate.x2 + space // 2))
+    columns.append(gates[-1].x2 + contact_reach(rules, widths[-1] < pad))
+
+    # diffusion: where two gates differ in width, the wider part keeps Act.c beside its gate and
+    # the narrower part runs on under it, clear of the narrower gate's poly by Gat.d
+    lefts = [x] + [None] * (len(gates) - 1)
+    rights = [None] * (len(gates) - 1) + [right_end]
+    for index in range(1, len(gates)):
+        a, b = gates[index - 1], gates[index]
+        if (a.y1, a.y2) == (b.y1, b.y2):
+            rights[index - 1] = lefts[index] = columns[index]
+            continue
+        if a.y1 <= b.y1 and a.y2 >= b.y2:
+            step = rules.snap_up(a.x2 + rules.nm("Act.c"))
+            if b.x1 - step < rules.nm("Gat.d"):
+                raise LayoutError(f"{canvas.name}: no room for a step in the diffusion between gates at {a.x1} and {b.x1}")
+            rights[index - 1], lefts[index] = step, a.x2
+        elif b.y1 <= a.y1 and b.y2 >= a.y2:
+            step = rules.snap_down(b.x1 - rules.nm("Act.c"))
+            if step - a.x2 < rules.nm("Gat.d"):
+                raise LayoutError(f"{canvas.name}: no room for a step in the diffusion between gates at {a.x1} and {b.x1}")
+            rights[index - 1], lefts[index] = b.x1, step
+        else:
+            raise LayoutError(f"{canvas.name}: neither of the gates at {a.x1} and {b.x1} spans the other's width")
+    activ = [canvas.rect("Activ", Box(left, gate.y1, right, gate.y2)) for left, right, gate in zip(lefts, rights, gates)]
+
+    # contacts and strips
+    strips = []
+    for index, cx in enumerate(columns):
+        if not contacted[index]:
+            strips.append(None)
+            continue
+        beside = [gates[k] for k in (index - 1, index) if 0 <= k < len(gates)]
+        low, high = max(gate.y1 for gate in beside), min(gate.y2 for gate in beside)
+        if high - low < pad:
+            low, high = (low, low + pad) if side == "bottom" else (high - pad, high)
+            activ.append(canvas.rect("Activ", Box(cx - pad // 2, low, cx - pad // 2 + pad, high)))
+        low, high = low + around, high - around
+        if window is not None:
+            low, high = max(low, window[0] + rules.nm("M1.c1")), min(high, window[1] - rules.nm("M1.c1"))
+        centres = cuts_along(rules, low, high, cut, rules.nm("Cnt.b"), 0)
+        for cy in centres:
+            canvas.rect("Cont", Box(cx - cut // 2, cy - cut // 2, cx - cut // 2 + cut, cy - cut // 2 + cut))
+        end = rules.nm("M1.c1")
+        strips.append(canvas.rect("Metal1", Box(cx - cut // 2, centres[0] - cut // 2 - end, cx - cut // 2 + cut,
+                                                centres[-1] - cut // 2 + cut + end)))
+    return Row(kind, activ, gates, columns, strips, edges, side)

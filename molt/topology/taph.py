@@ -86,8 +86,12 @@ def draw(cell, rules):
     strap = fr.bar_width
     vddio_x = fr.high_well_side // 2
     vddh_x = width - fr.high_well_side // 2
+    # The straps stop half the wide-metal space short of the top and bottom edges, because a tap stacked on
+    # another one a site over would otherwise bring the two straps' ends within M2.b.
+    end = rules.snap_up(-(-fr.bar_space // 2))
     for x, net in ((vddio_x, "VDDIO"), (vddh_x, "VDDH")):
-        canvas.pin(net, "Metal2", Box(x - strap // 2, 0, x + strap // 2, fr.height), use="POWER", direction="INOUT")
+        canvas.pin(net, "Metal2", Box(x - strap // 2, end, x + strap // 2, fr.height - end), use="POWER",
+                   direction="INOUT")
     for bar in bars["VDDIO"]:
         via(canvas, 2, vddio_x, bar.cy, lower=False, upper=False)
     via(canvas, 2, vddh_x, bars["VDDH"][0].cy, lower=False, upper=False)
