@@ -75,6 +75,23 @@ def span(boxes):
     return whole
 
 
+class Groups:
+    """Disjoint sets over the indices 0 to count - 1, which join touching shapes into nets."""
+
+    def __init__(self, count):
+        self.parent = list(range(count))
+
+    def find(self, index):
+        parent = self.parent
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    def join(self, first, second):
+        self.parent[self.find(first)] = self.find(second)
+
+
 @dataclass
 class Pin:
     net: str

@@ -8,7 +8,7 @@ piece that then reaches no metal of its own net, directly or through the other l
 
 from dataclasses import dataclass
 
-from .canvas import Box, LayoutError
+from .canvas import Box, Groups, LayoutError
 
 LAYERS = ("Metal1", "Metal2", "Metal3")
 CUTS = {("Metal1", "Metal2"): ("Via1", "V1.a", "V1.b"), ("Metal2", "Metal3"): ("Via2", "Vn.a", "Vn.b")}
@@ -209,16 +209,8 @@ def metal_nets(canvas, probes):
     and contacts to poly, and poly joins where it touches; a box that no probe reaches is named None."""
     layers = ("GatPoly",) + LAYERS
     items = [(layer, box) for layer in layers for box in canvas.boxes(layer)]
-    parent = list(range(len(items)))
-
-    def find(i):
-        while parent[i] != i:
-            parent[i] = parent[parent[i]]
-            i = parent[i]
-        return i
-
-    def join(i, j):
-        parent[find(i)] = find(j)
+    groups = Groups(len(items))
+    find, join = groups.find, groups.join
 
     def touch(a, b):
         return a.x1 <= b.x2 and b.x1 <= a.x2 and a.y1 <= b.y2 and b.y1 <= a.y2

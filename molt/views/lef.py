@@ -1,5 +1,7 @@
 """LEF abstracts written from a drawn cell: pins are the metal joined to each label, the rest is obstruction."""
 
+from ..layout.canvas import Groups
+
 METALS = ["Metal1", "Metal2", "Metal3"]
 CUTS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
 MACRO_CLASSES = ["CORE"] + [f"CORE {kind}" for kind in ("FEEDTHRU", "TIEHIGH", "TIELOW", "SPACER", "ANTENNACELL", "WELLTAP")]
@@ -17,16 +19,8 @@ def touching(a, b):
 def metal_nets(canvas):
     """{(layer, index): net} for every metal box joined to a pin, through touching metal and vias."""
     boxes = [(layer, index, box) for layer in METALS for index, box in enumerate(canvas.boxes(layer))]
-    parent = list(range(len(boxes)))
-
-    def find(i):
-        while parent[i] != i:
-            parent[i] = parent[parent[i]]
-            i = parent[i]
-        return i
-
-    def join(i, j):
-        parent[find(i)] = find(j)
+    groups = Groups(len(boxes))
+    find, join = groups.find, groups.join
 
     by_layer = {layer: [(i, box) for i, (name, _, box) in enumerate(boxes) if name == layer] for layer in METALS}
     for layer in METALS:
