@@ -391,6 +391,16 @@ as d1 falls back, before MRK can hold it. At the window's upper edge MP_I2 then 
 The area is set by the couplers. CL3 needs 40 fF for the stress rows, and its row sets the
 cell's length.
 
+Magic's extraction carries no junction between the NWells at nl3 and nr3 and the substrate.
+The study estimates it at about 6 fF each at 1.2 V, the largest part of Cpar on nl3 in the
+schematic. Every figure above from the extracted netlist therefore leaves that load out, the
+dV formula and the 0.1 ps step alike. The study's runs with the wells doubled met every
+stress row, which bounds the effect on the schematic but not on the extraction.
+
+The couplers are drawn at their first-guess lengths. CL1 and CR3 come out at 0.59 fF and
+25.26 fF against 1.5 fF and 29.6 fF, and ``.venv/bin/python -m molt.char.cup`` has not yet
+been run on this cell to size them.
+
 Raised-supply faults
 --------------------
 
