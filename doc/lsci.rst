@@ -152,9 +152,10 @@ Couplers
 --------
 
 Each coupler is a set of interdigitated fingers on Metal1, Metal2 and Metal3 at each layer's
-least width and space, laid in rows around the metal that the devices need. The extracted
-values are from ``signoff run signoff/molt.toml`` with the first-guess finger lengths, which
-the cell draws until ``molt/topology/lsci_sizing.toml`` holds a sizing of it.
+least width and space, laid in rows around the metal that the devices need. The finger
+lengths are those of ``molt/topology/lsci_sizing.toml``, from one run of the sizing below on
+the first-guess layout. The extracted values are from ``.venv/bin/python -m molt.char.cup
+--check``.
 
 .. list-table::
    :header-rows: 1
@@ -166,15 +167,15 @@ the cell draws until ``molt/topology/lsci_sizing.toml`` holds a sizing of it.
    * - CL1
      - d2, nl1
      - 1.5
-     - 0.59
+     - 1.42
    * - CL2
      - d2, nl2
      - 29.5
-     - 31.52
+     - 29.29
    * - CL3 (Cup)
      - d2, nl3
      - 40.0
-     - 39.82
+     - 38.31
    * - CR1
      - d1, nr1
      - 2.7
@@ -182,11 +183,11 @@ the cell draws until ``molt/topology/lsci_sizing.toml`` holds a sizing of it.
    * - CR2
      - d1, nr2
      - 16.2
-     - 14.38
+     - 15.93
    * - CR3
      - d1, nr3
      - 29.6
-     - 25.26
+     - 31.16
 
 The targets are the drive table's. ``.venv/bin/python -m molt.char.cup`` extracts the cell,
 scales each coupler's finger length to its target, and sizes CL3 to the larger of its target
@@ -277,22 +278,22 @@ slow (and at sf and fs with the slow supplies where the row says so), each at -4
      - state
    * - delay A to Y, rising and falling, 50 ps edges, 10 fF, typ
      - 400 ps
-     - 237, 277 ps
+     - 239, 275 ps
      - 125 C, -40 C
      - met
    * - Y edges, rising and falling, typ
      - 300 ps
-     - 95, 153 ps
+     - 94, 146 ps
      - 125 C, -40 C
      - met
    * - delay A to Y, rising and falling, slow
      - 800 ps
-     - 393, 499 ps
+     - 397, 493 ps
      - -40 C
      - met
    * - Y edges, rising and falling, slow
      - 600 ps
-     - 171, 354 ps
+     - 167, 334 ps
      - -40 C
      - met
    * - nl2, nl3, nr2, nr3 held, distance from their rails
@@ -322,32 +323,32 @@ slow (and at sf and fs with the slow supplies where the row says so), each at -4
      - met
    * - dV formula against a 0.1 ps step
      - 10%
-     - 1.98%
+     - 2.05%
      - slow, -40 C
      - met
    * - dV margin with d2's own edge, A rising and falling
      - 0 V
-     - 0.240, 0.150 V
+     - 0.243, 0.156 V
      - slow, -40 C and 125 C
      - met
    * - stress, toggles at 500 MHz, 1 GHz and 20 MHz, drain-source
      - 1.50 V
-     - margin 0.147 V
+     - margin 0.138 V
      - typ, -40 C
      - met
    * - stress at VDDH - VDD = 1.32 V, drain-source
      - 1.50 V
-     - margin 0.066 V
+     - margin 0.073 V
      - slow, -40 C
      - met
    * - stress at VDD 1.32 V and VDDH 2.64 V, drain-source
      - 1.50 V
-     - margin 0.019 V
+     - margin 0.014 V
      - typ, -40 C
      - met
    * - stress through tracking ramps, drain-source
      - 1.50 V
-     - margin 0.147 V
+     - margin 0.138 V
      - typ, -40 C
      - met
    * - stress held at both window edges, drain-source
@@ -357,12 +358,12 @@ slow (and at sf and fs with the slow supplies where the row says so), each at -4
      - met
    * - stress, power-up with VDDH 1.32 V ahead of VDD, drain-source
      - 1.50 V
-     - margin -0.388 V, MR2
+     - margin -0.387 V, MR2
      - slow, -40 C
      - open
    * - stress, pulses of 70 to 200 ps on A, drain-source
      - 1.50 V
-     - margin -0.030 V, MP_I2
+     - margin -0.011 V, MP_I2
      - slow, -40 C, window's upper edge
      - open
    * - area
@@ -386,7 +387,7 @@ the row stands as a stress row of its own.
 
 A pulse on A shorter than the chain's delay kicks nr3 up through CR3 and then down below VDD
 as d1 falls back, before MRK can hold it. At the window's upper edge MP_I2 then sees up to
-1.53 V.
+1.51 V.
 
 The area is set by the couplers. CL3 needs 40 fF for the stress rows, and its row sets the
 cell's length.
@@ -397,9 +398,11 @@ schematic. Every figure above from the extracted netlist therefore leaves that l
 dV formula and the 0.1 ps step alike. The study's runs with the wells doubled met every
 stress row, which bounds the effect on the schematic but not on the extraction.
 
-The couplers are drawn at their first-guess lengths. CL1 and CR3 come out at 0.59 fF and
-25.26 fF against 1.5 fF and 29.6 fF, and ``.venv/bin/python -m molt.char.cup`` has not yet
-been run on this cell to size them.
+One sizing run brought five couplers within 6% of their targets. CR1 stays at 2.11 fF
+against 2.7 fF, because its row is cut by other metal and a longer finger adds nothing, and
+``--check`` reports it outside its 10%. A second run refused to size, because CL3 fell from
+39.82 fF to 38.31 fF while its fingers grew, as the rows of the other couplers moved. The
+dV rows need about 16 fF of CL3 at the slow corner, so CL3 is set by its 40 fF target.
 
 Raised-supply faults
 --------------------
@@ -407,7 +410,9 @@ Raised-supply faults
 Two companion rows toggle at 500 MHz and 1 GHz with one supply raised above the corner's
 value. The faults raise it by another 10 mV. The crossings were found with
 ``.venv/bin/python -m molt.char.stress MOLT_LSCI_X1 toggle_500m toggle_1g --offset`` on the
-extracted netlist at typ and slow, -40, 27 and 125 C.
+extracted netlist of the first-guess couplers at typ and slow, -40, 27 and 125 C. The
+margins below are from ``signoff run signoff/molt.toml`` on the sized couplers, where the
+fault runs still put MLK and MN_D3 alone past the limit.
 
 .. list-table::
    :header-rows: 1
@@ -420,15 +425,15 @@ extracted netlist at typ and slow, -40, 27 and 125 C.
      - devices past the limit
    * - VDDH
      - 211.9 mV
-     - +0.0086 V, typ, -40 C
+     - +0.0091 V, typ, -40 C
      - 221.9 mV
-     - -0.0011 V
+     - -0.0006 V
      - MLK alone
    * - VDD
      - 122.9 mV
-     - +0.0099 V, typ, -40 C
+     - +0.0051 V, typ, -40 C
      - 132.9 mV
-     - -0.0010 V
+     - -0.0058 V
      - MN_D3 alone
 
 Design study

@@ -188,42 +188,40 @@ MACRO MOLT_LSCI_X1
       RECT 7.705 4.925 7.915 5.215 ;
       RECT 11.565 4.84 11.775 5.13 ;
       RECT 14.855 4.18 15.065 4.61 ;
-      RECT 3.72 2.845 5.34 3.055 ;
+      RECT 3.72 2.845 8.15 3.055 ;
       RECT 2.805 0.795 3.2 1.005 ;
       RECT 5.31 0.795 11.395 1.005 ;
-      RECT 11.915 0.795 23.295 1.005 ;
+      RECT 11.915 0.795 22.01 1.005 ;
       RECT 4.78 1.205 11.345 1.415 ;
-      RECT 11.965 1.205 23.295 1.415 ;
+      RECT 11.965 1.205 22.01 1.415 ;
       RECT 2.87 1.615 3.8 1.825 ;
       RECT 4.78 1.615 7.04 1.825 ;
       RECT 8.67 1.615 10.87 1.825 ;
-      RECT 12.44 1.615 30.405 1.825 ;
+      RECT 12.44 1.615 30.53 1.825 ;
       RECT 4.78 2.025 6.905 2.235 ;
       RECT 8.67 2.025 11.395 2.235 ;
-      RECT 12.44 2.025 30.405 2.235 ;
+      RECT 12.44 2.025 30.53 2.235 ;
       RECT 2.805 2.435 3.2 2.645 ;
       RECT 4.78 2.435 6.905 2.645 ;
       RECT 8.67 2.435 10.87 2.645 ;
       RECT 12.44 2.435 15.19 2.645 ;
-      RECT 15.81 2.435 30.405 2.645 ;
-      RECT 5.55 2.845 8.15 3.055 ;
-      RECT 8.67 2.845 10.845 3.055 ;
-      RECT 15.825 2.845 30.405 3.055 ;
-      RECT 4.26 4.505 7.505 4.715 ;
+      RECT 15.81 2.435 30.53 2.645 ;
+      RECT 15.825 2.845 30.53 3.055 ;
+      RECT 4.26 4.505 8.06 4.715 ;
       RECT 5.81 6.555 7.755 6.765 ;
-      RECT 8.375 6.555 14.825 6.765 ;
-      RECT 5.3 6.145 14.825 6.355 ;
+      RECT 8.375 6.555 16.215 6.765 ;
+      RECT 5.3 6.145 16.215 6.355 ;
       RECT 3.345 5.735 3.69 5.945 ;
       RECT 5.3 5.735 7.04 5.945 ;
       RECT 8.58 5.735 11.075 5.945 ;
-      RECT 12.92 5.735 23.9 5.945 ;
+      RECT 12.92 5.735 27.35 5.945 ;
       RECT 5.3 5.325 6.905 5.535 ;
       RECT 8.58 5.325 11.075 5.535 ;
-      RECT 12.92 5.325 23.9 5.535 ;
+      RECT 12.92 5.325 27.35 5.535 ;
       RECT 5.3 4.915 6.905 5.125 ;
-      RECT 12.44 4.915 23.9 5.125 ;
+      RECT 12.44 4.915 27.35 5.125 ;
       RECT 12.44 4.505 14.675 4.715 ;
-      RECT 15.79 4.505 23.9 4.715 ;
+      RECT 15.79 4.505 27.35 4.715 ;
     LAYER Metal2 ;
       RECT 1.42 1.7 1.62 5.53 ;
       RECT 3.9 5.33 4.1 5.86 ;
@@ -264,49 +262,49 @@ MACRO MOLT_LSCI_X1
       RECT 7.71 4.71 7.91 5.43 ;
       RECT 11.57 4.84 11.77 5.13 ;
       RECT 14.86 4.25 15.06 4.54 ;
-      RECT 23.295 0.39 23.585 1.41 ;
-      RECT 30.405 2.03 30.695 3.05 ;
-      RECT 3.8 2.85 5.34 3.05 ;
+      RECT 22.01 0.39 22.3 1.41 ;
+      RECT 30.53 2.03 30.82 3.05 ;
+      RECT 3.8 2.85 7.53 3.05 ;
       RECT 4.42 0.39 14.98 0.59 ;
-      RECT 16.02 0.39 23.295 0.59 ;
+      RECT 16.02 0.39 22.01 0.59 ;
       RECT 2.805 0.8 3.18 1 ;
       RECT 4.42 0.8 14.98 1 ;
-      RECT 16.02 0.8 23.085 1 ;
+      RECT 16.02 0.8 21.8 1 ;
       RECT 4.42 1.21 14.98 1.41 ;
-      RECT 16.02 1.21 23.295 1.41 ;
+      RECT 16.02 1.21 22.01 1.41 ;
       RECT 2.805 1.62 3.18 1.82 ;
       RECT 4.42 1.62 14.98 1.82 ;
-      RECT 16.02 1.62 30.405 1.82 ;
+      RECT 16.02 1.62 30.53 1.82 ;
       RECT 4.42 2.03 7.53 2.23 ;
       RECT 8.15 2.03 14.98 2.23 ;
-      RECT 16.02 2.03 30.405 2.23 ;
+      RECT 16.02 2.03 30.53 2.23 ;
       RECT 2.805 2.44 3.18 2.64 ;
       RECT 3.8 2.44 7.53 2.64 ;
       RECT 8.15 2.44 14.98 2.64 ;
-      RECT 16.02 2.44 30.195 2.64 ;
-      RECT 5.55 2.85 10.82 3.05 ;
-      RECT 16.02 2.85 30.405 3.05 ;
+      RECT 16.02 2.44 30.32 2.64 ;
+      RECT 16.02 2.85 30.53 3.05 ;
       RECT 2.805 3.26 3.18 3.46 ;
-      RECT 23.9 4.51 24.19 5.53 ;
+      RECT 16.215 6.15 16.505 7.17 ;
+      RECT 27.35 4.51 27.64 5.53 ;
       RECT 3.845 4.51 7.5 4.71 ;
-      RECT 3.845 6.97 14.825 7.17 ;
+      RECT 3.845 6.97 14.98 7.17 ;
       RECT 3.345 6.56 4.34 6.76 ;
       RECT 4.96 6.56 11.36 6.76 ;
       RECT 4.96 6.15 11.36 6.35 ;
       RECT 3.345 5.74 3.69 5.94 ;
       RECT 4.96 5.74 11.36 5.94 ;
       RECT 12.92 5.74 14.65 5.94 ;
-      RECT 16.02 5.74 23.9 5.94 ;
+      RECT 16.02 5.74 27.35 5.94 ;
       RECT 4.96 5.33 7.5 5.53 ;
       RECT 8.12 5.33 12.3 5.53 ;
       RECT 12.92 5.33 14.98 5.53 ;
-      RECT 16.02 5.33 23.9 5.53 ;
+      RECT 16.02 5.33 27.35 5.53 ;
       RECT 3.345 4.92 3.69 5.12 ;
       RECT 4.31 4.92 7.5 5.12 ;
       RECT 12.92 4.92 14.65 5.12 ;
-      RECT 16.02 4.92 23.69 5.12 ;
+      RECT 16.02 4.92 27.14 5.12 ;
       RECT 12.92 4.51 14.98 4.71 ;
-      RECT 16.02 4.51 23.9 4.71 ;
+      RECT 16.02 4.51 27.35 4.71 ;
       RECT 3.345 4.1 7.53 4.3 ;
     LAYER Metal3 ;
       RECT 1.42 5.33 4.1 5.53 ;
@@ -321,22 +319,22 @@ MACRO MOLT_LSCI_X1
       RECT 2.35 0.39 4.21 0.59 ;
       RECT 2.305 0.39 2.595 0.59 ;
       RECT 3.965 0.39 4.255 0.59 ;
-      RECT 23.295 0.39 23.585 1.41 ;
-      RECT 30.405 2.03 30.695 2.64 ;
-      RECT 4.465 0.39 23.295 0.59 ;
-      RECT 2.805 0.8 23.085 1 ;
-      RECT 3.845 1.21 23.295 1.41 ;
-      RECT 2.805 1.62 30.405 1.82 ;
-      RECT 3.305 2.03 30.405 2.23 ;
-      RECT 2.805 2.44 30.195 2.64 ;
-      RECT 14.825 6.15 15.115 7.17 ;
-      RECT 23.9 4.92 24.19 5.53 ;
-      RECT 3.845 6.97 14.825 7.17 ;
-      RECT 3.345 6.56 14.615 6.76 ;
-      RECT 5.005 6.15 14.825 6.35 ;
-      RECT 3.345 5.74 23.9 5.94 ;
-      RECT 4.355 5.33 23.9 5.53 ;
-      RECT 3.345 4.92 23.69 5.12 ;
+      RECT 22.01 0.39 22.3 1.41 ;
+      RECT 30.53 2.03 30.82 2.64 ;
+      RECT 4.465 0.39 22.01 0.59 ;
+      RECT 2.805 0.8 21.8 1 ;
+      RECT 3.845 1.21 22.01 1.41 ;
+      RECT 2.805 1.62 30.53 1.82 ;
+      RECT 3.305 2.03 30.53 2.23 ;
+      RECT 2.805 2.44 30.32 2.64 ;
+      RECT 16.215 6.15 16.505 7.17 ;
+      RECT 27.35 4.92 27.64 5.53 ;
+      RECT 3.845 6.97 16.215 7.17 ;
+      RECT 3.345 6.56 16.005 6.76 ;
+      RECT 5.005 6.15 16.215 6.35 ;
+      RECT 3.345 5.74 27.35 5.94 ;
+      RECT 4.355 5.33 27.35 5.53 ;
+      RECT 3.345 4.92 27.14 5.12 ;
   END
 END MOLT_LSCI_X1
 END LIBRARY

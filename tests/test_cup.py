@@ -304,6 +304,23 @@ def test_no_sizing_means_no_earlier_extraction(tmp_path):
     assert earlier_extraction(tmp_path / "missing.toml", "MOLT_LSCI_X1") is None
 
 
+def test_sizing_file_without_the_cell_means_no_earlier_extraction(tmp_path):
+    path = tmp_path / "sizing.toml"
+    path.write_text("# coupler lengths, none sized yet\n")
+    assert earlier_extraction(path, "MOLT_LSCI_X1") is None
+    path.write_text("[MOLT_LSCI_X2]\ncl3 = 7000\n")
+    assert earlier_extraction(path, "MOLT_LSCI_X1") is None
+
+
+@pytest.mark.parametrize("text, message", [("[MOLT_LSCI_X1]\ncl3 = 7000\n", "no \\[MOLT_LSCI_X1.record\\]"),
+                                           ("[MOLT_LSCI_X1\ncl3 = 7000\n", "not TOML")])
+def test_sizing_of_the_cell_without_its_record_fails(tmp_path, text, message):
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    with pytest.raises(CupError, match=message):
+        earlier_extraction(path, "MOLT_LSCI_X1")
+
+
 def test_sizing_of_the_earlier_cell_is_refused():
     with pytest.raises(CupError, match="records no extracted_ff above 0 for cl1, cl2, cl3, cr1, cr2, cr3, so it is "
                                        "not a sizing of the couplers"):

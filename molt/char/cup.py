@@ -297,8 +297,16 @@ def recorded_table(path, record, name, kind):
 
 
 def earlier_extraction(path, cell):
-    """Lengths and capacitances of the extraction that the committed sizing records, or None without a sizing."""
+    """Lengths and capacitances of the extraction that the committed sizing records, or None where the file holds
+    no sizing of the cell."""
     if not Path(path).is_file():
+        return None
+    try:
+        with open(path, "rb") as handle:
+            sized = cell in tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise CupError(f"{path} is not TOML: {error}") from None
+    if not sized:
         return None
     record = record_of(path, cell)
     values = recorded_table(path, record, "extracted_ff", (int, float))
