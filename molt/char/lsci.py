@@ -12,6 +12,7 @@ import numpy
 
 from molt.char.stress import (StressError, check_finished, logical_lines, parse_netlist, read_waveform, refined,
                               simulate, source, spice_number, wrapped)
+from molt.topology import lsci as topology
 
 CELL = "MOLT_LSCI_X1"
 PORTS = ("A", "Y", "VDD", "VDDH", "VSS")
@@ -20,17 +21,10 @@ KICK_NET = "d2"
 LATCH_NET = "nl3"
 
 # metal couplers by their schematic names, each from a stage of the input chain onto a ladder node
-COUPLERS = {
-    "CL1": ("d2", "nl1"),
-    "CL2": ("d2", "nl2"),
-    "CL3": ("d2", "nl3"),
-    "CR1": ("d1", "nr1"),
-    "CR2": ("d1", "nr2"),
-    "CR3": ("d1", "nr3"),
-}
+COUPLERS = {name.upper(): pair for name, pair in topology.COUPLERS.items()}
 CUP = "CL3"
-DRIVERS = ("d1", "d2")
-LADDER_NETS = ("nl1", "nl2", "nl3", "nr1", "nr2", "nr3")
+DRIVERS = tuple(sorted({driver for driver, _ in COUPLERS.values()}))
+LADDER_NETS = tuple(sorted({net for _, net in COUPLERS.values()}))
 
 # I2 closes the latch, since its output nr3 is ML4's gate, and I3 drives Y.
 INVERTERS = {"I2": "nr3", "I3": "Y"}

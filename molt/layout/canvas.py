@@ -75,6 +75,11 @@ def span(boxes):
     return whole
 
 
+def touching(a, b):
+    """Whether boxes a and b overlap or share an edge or a corner."""
+    return a.x1 <= b.x2 and b.x1 <= a.x2 and a.y1 <= b.y2 and b.y1 <= a.y2
+
+
 class Groups:
     """Disjoint sets over the indices 0 to count - 1, which join touching shapes into nets."""
 

@@ -8,7 +8,7 @@ piece that then reaches no metal of its own net, directly or through the other l
 
 from dataclasses import dataclass
 
-from .canvas import Box, Groups, LayoutError
+from .canvas import Box, Groups, LayoutError, touching
 
 LAYERS = ("Metal1", "Metal2", "Metal3")
 CUTS = {("Metal1", "Metal2"): ("Via1", "V1.a", "V1.b"), ("Metal2", "Metal3"): ("Via2", "Vn.a", "Vn.b")}
@@ -134,16 +134,8 @@ def draw(canvas, fingers, buses, bands, drawn, name="", bare=()):
                     pieces.append((layer, finger.net, box))
 
     # joins: touching pieces of one layer and net, and cuts between layers where pieces overlap far enough
-    parent = list(range(len(pieces)))
-
-    def find(i):
-        while parent[i] != i:
-            parent[i] = parent[parent[i]]
-            i = parent[i]
-        return i
-
-    def touch(a, b):
-        return a.x1 <= b.x2 and b.x1 <= a.x2 and a.y1 <= b.y2 and b.y1 <= a.y2
+    groups = Groups(len(pieces))
+    find, join = groups.find, groups.join
 
     # Magic reads cuts no further apart than a cut's space as one contact, so a cut keeps more than
     # that from every cut of another net, and at least the space from any cut
@@ -162,8 +154,8 @@ def draw(canvas, fingers, buses, bands, drawn, name="", bare=()):
                 break
             if net_a != net_b:
                 continue
-            if layer_a == layer_b and touch(box_a, box_b):
-                parent[find(i)] = find(j)
+            if layer_a == layer_b and touching(box_a, box_b):
+                join(i, j)
             elif (layer_a, layer_b) in CUTS or (layer_b, layer_a) in CUTS:
                 pair = (layer_a, layer_b) if (layer_a, layer_b) in CUTS else (layer_b, layer_a)
                 first, second = (box_a, box_b) if pair[0] == layer_a else (box_b, box_a)
@@ -181,7 +173,7 @@ def draw(canvas, fingers, buses, bands, drawn, name="", bare=()):
                 else:
                     spots = [box for box in candidates if free(cut_layer, box, net_a, clear)]
                 if spots:
-                    parent[find(i)] = find(j)
+                    join(i, j)
                     vias.append((pair, spots, i, j))
                     placed[cut_layer] += [(box, net_a) for box in spots]
 
@@ -212,16 +204,13 @@ def metal_nets(canvas, probes):
     groups = Groups(len(items))
     find, join = groups.find, groups.join
 
-    def touch(a, b):
-        return a.x1 <= b.x2 and b.x1 <= a.x2 and a.y1 <= b.y2 and b.y1 <= a.y2
-
     by_layer = {layer: sorted((i for i, item in enumerate(items) if item[0] == layer), key=lambda i: items[i][1].x1) for layer in layers}
     for layer, indices in by_layer.items():
         for position, i in enumerate(indices):
             for j in indices[position + 1:]:
                 if items[j][1].x1 > items[i][1].x2:
                     break
-                if touch(items[i][1], items[j][1]):
+                if touching(items[i][1], items[j][1]):
                     join(i, j)
     links = [("Cont", "Metal1", "GatPoly"), ("Via1", "Metal1", "Metal2"), ("Via2", "Metal2", "Metal3")]
     for cut_layer, low, high in links:

@@ -1,6 +1,6 @@
 """LEF abstracts written from a drawn cell: pins are the metal joined to each label, the rest is obstruction."""
 
-from ..layout.canvas import Groups
+from ..layout.canvas import Groups, touching
 
 METALS = ["Metal1", "Metal2", "Metal3"]
 CUTS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
@@ -10,10 +10,6 @@ MACRO_CLASSES = ["CORE"] + [f"CORE {kind}" for kind in ("FEEDTHRU", "TIEHIGH", "
 def microns(value):
     text = f"{value / 1000:.3f}".rstrip("0").rstrip(".")
     return text if text not in ("-0", "") else "0"
-
-
-def touching(a, b):
-    return a.x1 <= b.x2 and b.x1 <= a.x2 and a.y1 <= b.y2 and b.y1 <= a.y2
 
 
 def metal_nets(canvas):
