@@ -11,7 +11,7 @@ from molt.char.cup import (CORNERS, DV_MARGIN, PAIRS, SIZED_BY_DV, TOLERANCE, Co
                            first_targets, prepared, recorded, requirement, run, scaled, sized, sizing_text, solved,
                            targets, within, worse)
 from molt.char.lsci import BenchError, Divider, read_extraction
-from molt.char.stress import StressError
+from molt.char.spice import SpiceError
 
 CASES = Path(__file__).parent / "cases"
 
@@ -200,7 +200,7 @@ def test_missing_net_fails(case, net):
 
 @pytest.mark.parametrize("name, message", [("lsci_missing.spice", "does not exist"), ("lsci_garbled.spice", "line 15")])
 def test_missing_or_garbled_extraction_fails(name, message):
-    with pytest.raises(StressError, match=message):
+    with pytest.raises(SpiceError, match=message):
         read_extraction(CASES / name)
 
 

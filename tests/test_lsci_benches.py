@@ -12,7 +12,7 @@ from molt.char.lsci import (COUPLERS, FLOATING_NETS, QUANTITIES, REST, RESTS, Be
                             lengthened, main, own_margins, own_steps, read_extraction, relative_error, removal_report,
                             settled, static_margins, step_end, terminal_capacitance, wiring, without_couplers,
                             worse_error, least_margin, write_copy)
-from molt.char.stress import Device, StressError, Waveform, parse_netlist
+from molt.char.spice import Device, SpiceError, Waveform, read_devices
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -223,7 +223,7 @@ def test_copy_with_a_port_and_without_couplers(tmp_path):
     assert len(copy.devices) == 9
     assert "1e-12" in (tmp_path / "no_couplers.spice").read_text()
 
-    ports, devices = parse_netlist(tmp_path / "port.spice", "MOLT_LSCI_X1")
+    ports, devices = read_devices(tmp_path / "port.spice", "MOLT_LSCI_X1")
     assert ports == ["A", "Y", "VDD", "VDDH", "VSS", "nl3"]
     assert len(devices) == 9
 
@@ -354,7 +354,7 @@ def test_extraction_of_the_earlier_cell_is_refused(tmp_path, capsys, bench, net)
 
 
 def test_netlist_without_the_cell():
-    with pytest.raises(StressError, match="no .subckt"):
+    with pytest.raises(SpiceError, match="no .subckt"):
         read_extraction(CASES / "lsci_tiny.spice", "nokit_cell")
 
 
@@ -376,12 +376,12 @@ def test_waveform_read():
     ("lsci_waveform_missing.txt", "was not written"),
 ])
 def test_waveform_failures(name, message):
-    with pytest.raises(StressError, match=message):
+    with pytest.raises(SpiceError, match=message):
         collect(CASES / name, WAVEFORM_VECTORS, 3e-9)
 
 
 def test_waveform_without_nl3():
-    with pytest.raises(StressError, match="v\\(xdut.nl2\\) was asked for"):
+    with pytest.raises(SpiceError, match="v\\(xdut.nl2\\) was asked for"):
         collect(CASES / "lsci_waveform.txt", {"v(xdut.nl2)": "nl2"}, 3e-9)
 
 

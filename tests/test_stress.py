@@ -5,9 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from molt.char.stress import (CELLS, OXIDES, Cell, Device, Peak, Scenario, StressError, Waveform, check_finished,
-                              device_peaks, devices_over, main, name_devices, parse_netlist, read_devices,
-                              read_waveform, refined, rest_state, stimulus, supply_levels, worst, write_deck)
+from molt.char.spice import (OXIDES, Device, SpiceError, Waveform, check_finished, read_devices, read_waveform,
+                             refined)
+from molt.char.stress import (CELLS, Cell, Peak, Scenario, StressError, device_peaks, devices_over, main,
+                              name_devices, parse_netlist, rest_state, stimulus, supply_levels, worst, write_deck)
 
 CASES = Path(__file__).parent / "cases"
 CONFIGURATION = Path(__file__).parent.parent / "signoff" / "molt.toml"
@@ -46,12 +47,12 @@ def test_netlist_devices_and_ports(path):
     ("stress_short_hv.spice", "below the 0.60 um"),
 ])
 def test_netlist_failures(path, message):
-    with pytest.raises(StressError, match=message):
+    with pytest.raises(SpiceError, match=message):
         parse_netlist(CASES / path, "STRESS_CASE")
 
 
 def test_netlist_without_the_cell():
-    with pytest.raises(StressError, match="no .subckt"):
+    with pytest.raises(SpiceError, match="no .subckt"):
         parse_netlist(CASES / "stress_extracted.spice", "nokit_cell")
 
 
@@ -71,25 +72,25 @@ def test_waveform_columns():
     ("stress_waveform_nan.txt", "v\\(xdut.a_b\\) is nan"),
 ])
 def test_waveform_failures(path, message):
-    with pytest.raises(StressError, match=message):
+    with pytest.raises(SpiceError, match=message):
         read_waveform(CASES / path, WAVEFORM_VECTORS)
 
 
 def test_waveform_node_not_written():
-    with pytest.raises(StressError, match="v\\(xdut.latch\\) was asked for"):
+    with pytest.raises(SpiceError, match="v\\(xdut.latch\\) was asked for"):
         read_waveform(CASES / "stress_waveform.txt", {**WAVEFORM_VECTORS, "v(xdut.latch)": "latch"})
 
 
 def test_run_that_stopped_early():
     waveform = read_waveform(CASES / "stress_waveform.txt", WAVEFORM_VECTORS)
     check_finished(waveform, 3e-9)
-    with pytest.raises(StressError, match="ended at 3.0000 ns of 4.0000 ns"):
+    with pytest.raises(SpiceError, match="ended at 3.0000 ns of 4.0000 ns"):
         check_finished(waveform, 4e-9)
 
 
 def test_nan_in_peaks():
     waveform = single_device_waveform({"d": 1.0, "g": float("nan"), "s": 0.0, "b": 0.0})
-    with pytest.raises(StressError, match="NaN"):
+    with pytest.raises(SpiceError, match="NaN"):
         device_peaks(stand_in("M1", "sg13_lv_nmos"), waveform)
 
 
@@ -206,7 +207,7 @@ def test_offset_moves_a_supply_from_its_corner_value():
     assert levels == {"VDD": pytest.approx(1.2), "VDDH": pytest.approx(2.525)}
     lowered = supply_levels(cell, scenario, environment, {}, {"VDD": -0.01})
     assert lowered["VDD"] == pytest.approx(1.19)
-    with pytest.raises(StressError, match="not a supply"):
+    with pytest.raises(SpiceError, match="not a supply"):
         supply_levels(cell, scenario, environment, {}, {"VDDIO": 0.1})
 
 
@@ -253,7 +254,7 @@ def test_cell_without_a_rest_state_gets_no_nodeset():
 
 
 def test_rest_state_net_missing_from_the_netlist_fails():
-    with pytest.raises(StressError, match="nl3 of the rest state"):
+    with pytest.raises(SpiceError, match="nl3 of the rest state"):
         lsci_rest("toggle_1g", nets=LSCI_NETS - {"nl3"})
 
 
@@ -281,7 +282,7 @@ def test_inner_nets_two_levels_down():
 
 
 def test_short_thick_oxide_device_inside_a_subcircuit_is_refused():
-    with pytest.raises(StressError, match="X1.XMN .*L = 0.450 um, below the 0.60 um"):
+    with pytest.raises(SpiceError, match="X1.XMN .*L = 0.450 um, below the 0.60 um"):
         parse_netlist(CASES / "stress_nested_short.spice", "STRESS_CASE")
 
 
@@ -295,7 +296,7 @@ def test_short_thick_oxide_device_inside_a_subcircuit_is_refused():
     ("stress_bipolar_line.spice", "line 4: element Q1 is of a kind that the stress bench neither rates nor carries"),
 ])
 def test_subcircuit_failures(path, message):
-    with pytest.raises(StressError, match=message):
+    with pytest.raises(SpiceError, match=message):
         parse_netlist(CASES / path, "STRESS_CASE")
 
 
@@ -410,7 +411,7 @@ def test_tap_deck_drives_every_supply_and_no_input(tmp_path):
 
 
 def test_cell_without_an_input_refuses_a_toggle(tmp_path):
-    with pytest.raises(StressError, match="no input"):
+    with pytest.raises(SpiceError, match="no input"):
         taph_deck(tmp_path, Scenario("toggle"))
 
 
@@ -510,9 +511,9 @@ def test_leading_supply_at_the_fast_supplies_keeps_the_whole_lead():
 
 def test_leading_supply_needs_the_pair_and_a_lead_that_reaches():
     scenario = CELLS["MOLT_LSCI_X1"].scenarios["power_up_vddh_leading"]
-    with pytest.raises(StressError, match="supply pair"):
+    with pytest.raises(SpiceError, match="supply pair"):
         stimulus(scenario, {"VDD": 1.2, "VDDH": 2.4})
-    with pytest.raises(StressError, match="does not bring VDDH"):
+    with pytest.raises(SpiceError, match="does not bring VDDH"):
         stimulus(scenario, {"VDD": 1.0, "VDDH": 2.33}, pair=("VDDH", "VDD"))
     stimulus(scenario, {"VDD": 1.0, "VDDH": 2.32}, pair=("VDDH", "VDD"))
 
@@ -528,7 +529,7 @@ def test_pulses_have_their_widths_and_return_to_the_held_level():
 
 
 def test_pulse_no_longer_than_its_edges_is_refused():
-    with pytest.raises(StressError, match="no longer than"):
+    with pytest.raises(SpiceError, match="no longer than"):
         stimulus(Scenario("pulses", pulses=(20e-12,), edge=20e-12), {"VDD": 1.2})
-    with pytest.raises(StressError, match="at least one pulse"):
+    with pytest.raises(SpiceError, match="at least one pulse"):
         stimulus(Scenario("pulses"), {"VDD": 1.2})

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from molt.char.lsci import COUPLERS, CUP, DIRECTIONS, Bench, coupling, divider_capacitance, read_extraction
-from molt.char.stress import StressError
+from molt.char.spice import SpiceError
 from molt.rules import load
 from molt.topology import library_cell
 from molt.topology import lsci as generator
@@ -443,7 +443,7 @@ def main(argv=None):
     options.directory.mkdir(parents=True, exist_ok=True)
     try:
         return check(options.directory) if options.check else size(options.directory)
-    except (CupError, StressError) as error:
+    except (CupError, SpiceError) as error:
         print(f"cup: {error}", file=sys.stderr)
         return 1
 

@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy
 
-from molt.char.stress import (StressError, check_finished, logical_lines, parse_netlist, read_waveform, refined,
-                              simulate, source, spice_number, wrapped)
+from molt.char.spice import (SpiceError, check_finished, logical_lines, read_devices, read_waveform, refined, simulate,
+                             source, spice_number, wrapped)
 from molt.topology import lsci as topology
 
 CELL = "MOLT_LSCI_X1"
@@ -66,7 +66,7 @@ QUANTITIES = ("cgg", "cgsol", "cgdol", "cdd", "css", "cjd", "cjs", "cbb", "csb",
 DIRECTIONS = ("fall", "rise")
 
 
-class BenchError(StressError):
+class BenchError(SpiceError):
     pass
 
 
@@ -136,7 +136,7 @@ def parse_capacitor(line, number):
 
 
 def read_extraction(path, cell=CELL):
-    ports, devices = parse_netlist(path, cell)
+    ports, devices = read_devices(path, cell)
     lines = logical_lines(Path(path).read_text())
 
     # capacitors of the cell only
@@ -152,7 +152,7 @@ def read_extraction(path, cell=CELL):
         elif inside and keyword[0] == "c":
             try:
                 capacitors.append(parse_capacitor(line, number))
-            except StressError as error:
+            except SpiceError as error:
                 raise BenchError(f"{path}, line {number}: {error}: {line}") from None
 
     extraction = Extraction(Path(path), cell, ports, devices, capacitors, lines)
@@ -780,7 +780,7 @@ def main(argv=None, environment=None):
         print(f"{options.cell} {options.command}: VDD {vdd:.3f} V, VDDH {vddh:.3f} V, "
               f"temperature {environment.get('SIGNOFF_TEMP', 'from the header')}")
         COMMANDS[options.command](bench)
-    except StressError as error:
+    except SpiceError as error:
         print(f"lsci: {error}", file=sys.stderr)
         return 1
     return 0
