@@ -1,7 +1,7 @@
 """Topologies: the devices, nets and sizes of each cell, and the registry of cells the library builds."""
 
 import importlib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 MODELS = {
     ("nmos", "lv"): "sg13_lv_nmos",
@@ -56,6 +56,8 @@ class Cell:
     devices: list
     supplies: tuple = ()
     macro_class: str = "CORE"
+    # each signal port's low and high level, as supply port names
+    levels: dict = field(default_factory=dict)
 
     def device(self, name):
         for device in self.devices:

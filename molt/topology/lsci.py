@@ -93,7 +93,8 @@ def cell(drive):
         devices.append(Device(name, kind, "lv", drain, gate, source, bulk, width, length, fingers))
     ports = [Port("A", "INPUT"), Port("Y", "OUTPUT"), Port("VDD", "INOUT", "POWER"), Port("VDDH", "INOUT", "POWER"),
              Port("VSS", "INOUT", "GROUND")]
-    return Cell(f"MOLT_LSCI_X{drive}", "lsci", drive, "A", ports, devices, supplies=("VDDH",))
+    return Cell(f"MOLT_LSCI_X{drive}", "lsci", drive, "A", ports, devices, supplies=("VDDH",),
+                levels={"A": ("VSS", "VDD"), "Y": ("VDD", "VDDH")})
 
 
 def draw(cell, rules):

@@ -42,7 +42,8 @@ def cell(drive):
         Port("VDDIO", "INOUT", "POWER"),
         Port("VSS", "INOUT", "GROUND"),
     ]
-    return Cell(f"MOLT_LSHV_X{drive}", "lshv", drive, "A", ports, devices, supplies=("VDDIO",))
+    return Cell(f"MOLT_LSHV_X{drive}", "lshv", drive, "A", ports, devices, supplies=("VDDIO",),
+                levels={"A": ("VSS", "VDD"), "Y": ("VSS", "VDDIO")})
 
 
 def draw(cell, rules):
