@@ -320,14 +320,17 @@ given to one reviewer with the requirements only. The reviewer simulated the sch
        the cascode gates sit at VDD.
      - high
      - None in this design. The plan's window requires VDD on whenever VDDH is on, which a
-       ramp with VDDH ahead meets only in part.
+       ramp with VDDH ahead meets only in part. The study's third candidate, with an nMOS
+       from nl3 to VDD gated by nr3, still put 1.914 V on MR2. A fix needs the feet held off
+       until VDD is near 0.95 V or a cascode bias above VDD while VDD is low.
      - ``lsci_stress_supply_lead_*``, listed in ``signoff/pending`` while it misses.
    * - R2
      - Pulses of 70 to 105 ps on A at the window's upper edge kick nr3 below VDD on their
        falling edge, and MP_I2 reaches 1.508 V drain-source (1.52 V with wiring doubled).
      - medium
-     - None yet. The pulses are a stress run of their own on the extraction, which shows
-       whether the final sizes keep nr3 within the limit.
+     - None yet. The pulses are a stress run of their own on the extraction, which puts
+       MP_I2 at 1.511 V. The schematic of the drawn sizes stays at 1.483 V, so the layout's
+       parasitics add the rest.
      - ``lsci_stress_pulses_*``.
    * - R3
      - MN_D3 reaches 1.497 V drain-source at the fast supplies, because d3 overshoots VDD

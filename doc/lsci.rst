@@ -466,3 +466,24 @@ Designs tried
        the input chain (120 fF)
      - 235.87 um2
      - every row met but the VDDH-first power-up, the short pulses and the area
+   * - ``island`` of the study, schematic only: ML3 and MR3 in the VDDH island (108.5 fF)
+     - 112.7 um2 estimated
+     - every row of the study met at the time, not run with the VDDH-first power-up or the
+       pulses
+   * - ``third`` of the study, schematic only: this cell with an nMOS MN_I4 from nl3 to VDD
+       gated by nr3, and five couplers at 0.7 times (94.3 fF)
+     - 99.2 um2 estimated
+     - the VDDH-first power-up still at 1.914 V (MR2), stress with the wiring doubled at
+       1.692 V (MR3), and Y's slow fall edge at 619 ps, so it was not drawn
+
+The estimated areas are the study's, at the density of the first cell's capacitors. The study
+estimated this cell at 117.0 um2 on the same basis, and it was drawn at 235.87 um2, because
+the wells at nl3 and nr3, the VDDH island's margins and the wiring between them take room
+that the estimate does not count.
+
+The VDDH-first power-up is not met by any design tried. The study traces it to the latch,
+which settles while VDD is still 0 V and holds the wrong state for one level of A until the
+foot turns on. MR2, with its gate at the low VDD, can flip it only by taking nearly all of
+VDDH. A fix needs the feet held off and the precharges on until VDD is near 0.95 V, which
+takes a detector of VDD's level without static current, or a bias for the nMOS cascode gates
+above VDD while VDD is low. Neither has been designed.

@@ -199,6 +199,18 @@ ISLAND = {
     "CR3": 29.6,
 }
 
+# the third candidate: shared with an nMOS MN_I4 that pulls nl3 to VDD while nr3 is high, so that I2 and
+# ML4 + MN_I4 form a full cross-coupled pair between VDD and VDDH, and every coupler but CL3 at 0.7 times
+# shared's value (hand-picked from a few --quick runs, not from search.py)
+THIRD = dict(SHARED, **{
+    "latch_n": 0.15,
+    "CL1": 0.6,
+    "CL2": 20.6,
+    "CR1": 1.1,
+    "CR2": 11.3,
+    "CR3": 20.7,
+})
+
 COUPLERS = ("CL1", "CL2", "CL3", "CR1", "CR2", "CR3")
 
 
@@ -238,6 +250,10 @@ def ladder_cell(name, about, cascode_body, size):
         Mos("MN_I3", "nmos", "y", "nl3", "vdd", "vdd", out_n),
         Mos("MP_I3", "pmos", "y", "nl3", "vddh", "vddh", out_p),
     ]
+    if size.get("latch_n", 0) > 0:
+        # the nMOS of the inverter that ML4 belongs to: it holds nl3 at VDD while nr3 is high, in the isolated
+        # PWell at VDD with MN_I2 and MN_I3
+        devices.append(Mos("MN_I4", "nmos", "nl3", "nr3", "vdd", "vdd", size["latch_n"]))
 
     # the left ladder is kicked from d2, the right one from d1
     couplers = tuple(Coupler(key, "d2" if key[1] == "L" else "d1", f"n{key[1].lower()}{key[2]}", size[key])
@@ -252,6 +268,8 @@ def candidates(changes=None):
                               dict(SHARED, **changes)),
         "island": ladder_cell("island", "ML3 and MR3 in the VDDH island, body on VDDH", "vddh",
                               dict(ISLAND, **changes)),
+        "third": ladder_cell("third", "shared with a full cross-coupled pair at the top, smaller couplers", "own",
+                             dict(THIRD, **changes)),
     }
 
 
@@ -288,6 +306,11 @@ class Corner:
         return f"{self.process}_{self.supplies}_{self.temperature:g}".replace("-", "m")
 
 
+# pulses on A shorter than the input chain's delay, each followed by a rest, as molt.char.stress.PULSES
+PULSES = (70e-12, 85e-12, 105e-12, 140e-12, 200e-12)
+PULSE_REST = 5e-9
+
+
 @dataclass(frozen=True)
 class Scenario:
     kind: str
@@ -298,6 +321,10 @@ class Scenario:
     held: int = 0
     window: float = None
     about: str = ""
+    # in a power-up, how far VDDH runs ahead of VDD (as molt.char.stress's power_up_vddh_leading)
+    lead: float = None
+    # widths of the pulses on A, each followed by a rest of PULSE_REST (as molt.char.stress's pulses)
+    pulses: tuple = ()
 
 
 STRESS = {
@@ -320,6 +347,14 @@ STRESS = {
     "held_window_low_a_high": Scenario("static", window=-0.3, held=1, about="held at VDDH - VDD = -0.3 V, A high"),
     "held_window_high_a_low": Scenario("static", window=1.32, held=0, about="held at VDDH - VDD = 1.32 V, A low"),
     "held_window_high_a_high": Scenario("static", window=1.32, held=1, about="held at VDDH - VDD = 1.32 V, A high"),
+    "power_up_lead_low": Scenario("power_up", held=0, lead=1.32,
+                                  about="power-up, VDDH 1.32 V ahead, A low, then 500 MHz"),
+    "power_up_lead_high": Scenario("power_up", held=1, lead=1.32,
+                                   about="power-up, VDDH 1.32 V ahead, A high, then 500 MHz"),
+    "pulses_window_high_low": Scenario("pulses", held=0, window=1.32, pulses=PULSES,
+                                       about="pulses of 70-200 ps from A low, VDDH - VDD = 1.32 V"),
+    "pulses_window_high_high": Scenario("pulses", held=1, window=1.32, pulses=PULSES,
+                                        about="pulses of 70-200 ps from A high, VDDH - VDD = 1.32 V"),
 }
 FAST_STRESS = [key for key, scenario in STRESS.items() if scenario.kind == "toggle" and scenario.window is None]
 
@@ -384,6 +419,22 @@ def toggles(start, state, frequency, cycles):
     return edges, start + 2 * cycles * half
 
 
+def leading(lead, vdd, vddh):
+    """Supply ramps of molt.char.stress.leading: VDDH rises by the lead first, then both rise at VDD's rate
+    until each reaches its level. Returns the ramps and the moment at which VDD is on."""
+    lead = min(lead, vddh)
+    rate = vdd / SUPPLY_RAMP
+    ahead = SETTLE + lead / rate
+    on = ahead + SUPPLY_RAMP
+    top = ahead + (vddh - lead) / rate
+    upper = [(0, 0.0), (SETTLE, 0.0), (ahead, lead)]
+    if top > ahead:
+        upper.append((top, vddh))
+    if max(top, ahead) < on:
+        upper.append((on, vddh))
+    return {"vdd": [(0, 0.0), (ahead, 0.0), (on, vdd)], "vddh": upper}, on
+
+
 def stimulus(scenario, corner):
     """Supply waveforms, A's edges (0 or 1, scaled to VDD), the ramp of A, stop, largest step and marks."""
     vdd, vddh = corner.vdd, corner.vddh
@@ -397,8 +448,20 @@ def stimulus(scenario, corner):
         step = TOGGLE_STEP if scenario.frequency > 100e6 else SLOW_STEP
         return {"vdd": [(0, vdd)], "vddh": [(0, level)]}, 0, edges, scenario.edge, end + 1e-9, step, None, marks
 
+    if scenario.kind == "pulses":
+        # flat supplies (VDDH at the window's edge if asked), then each pulse from the held level and a rest
+        level = window_vddh if scenario.window is not None else vddh
+        edges, moment = [], PULSE_REST
+        for width in scenario.pulses:
+            edges += [(moment, 1 - scenario.held), (moment + width, scenario.held)]
+            moment += width + PULSE_REST
+        return {"vdd": [(0, vdd)], "vddh": [(0, level)]}, scenario.held, edges, scenario.edge, moment, \
+            TOGGLE_STEP, None, marks
+
     on = SETTLE + SUPPLY_RAMP
     ramp_up = {"vdd": [(0, 0.0), (SETTLE, 0.0), (on, vdd)], "vddh": [(0, 0.0), (SETTLE, 0.0), (on, vddh)]}
+    if scenario.kind == "power_up" and scenario.lead is not None:
+        ramp_up, on = leading(scenario.lead, vdd, vddh)
     if scenario.kind == "power_up":
         marks["check"] = on + SETTLE
         edges, end = toggles(on + SETTLE, scenario.held, 500e6, scenario.cycles)
@@ -441,7 +504,7 @@ def control(analysis, waveform, vectors):
             analysis, f"wrdata {waveform} {' '.join(vectors)}", ".endc", ".end"]
 
 
-def transient_deck(run, supplies, initial, edges, ramp, stop, step, follow, load):
+def transient_deck(run, supplies, initial, edges, ramp, stop, step, follow, load, rest=True):
     candidate = run.candidate
     vectors = [f"v({net})" for net in ["a", "vdd", "vddh"] + candidate.internal()] + ["i(vvdd)", "i(vvddh)"]
     lines = header(f"{candidate.name} {run.row} {run.scenario} {run.corner.label()}", run.corner)
@@ -449,7 +512,7 @@ def transient_deck(run, supplies, initial, edges, ramp, stop, step, follow, load
     lines += ["VVSS vss 0 DC 0", *pwl("VVDD", "vdd", supplies["vdd"]), *pwl("VVDDH", "vddh", supplies["vddh"])]
     lines += pwl("VLOGIC", "logic", logic_points(initial, edges, ramp, follow))
     lines += ["BA a 0 V = v(logic) * v(vdd)", f"CLOAD y 0 {load:g}"]
-    if supplies["vdd"][0][1] > 0:
+    if supplies["vdd"][0][1] > 0 and rest:
         lines += nodeset(candidate, run.corner, initial)
     lines += [f".tran {step:g} {number(stop)} 0 {step:g}"]
     lines += control("run", f"{run.key}.txt", vectors)
@@ -527,7 +590,9 @@ def evaluate_stress(run, waveform, scenario, marks):
 
 def stress_run(run, scenario):
     supplies, initial, edges, ramp, stop, step, follow, marks = stimulus(scenario, run.corner)
-    lines, _ = transient_deck(run, supplies, initial, edges, ramp, stop, step, follow, scenario.load)
+    # as molt.char.stress.rest_state: a pulse run from A high starts from the operating point it finds
+    rest = not (scenario.kind == "pulses" and scenario.held)
+    lines, _ = transient_deck(run, supplies, initial, edges, ramp, stop, step, follow, scenario.load, rest)
     return lines, stop, lambda waveform: evaluate_stress(run, waveform, scenario, marks)
 
 
