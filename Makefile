@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 export OMP_NUM_THREADS := 1
 
-.PHONY: all cells views test signoff clean
+.PHONY: all cells views liberty liberty-views test signoff clean
 
 all: cells
 
@@ -20,6 +20,14 @@ views: cells
 	cp build/lef/*.lef lef/
 	cp build/cdl/*.cdl cdl/
 	cp build/verilog/*.v verilog/
+
+# extracts every cell with signoff and characterises it at typ and slow into build/lib
+liberty: cells
+	$(PY) -m molt.char.liberty --extract
+
+liberty-views: liberty
+	mkdir -p lib
+	cp build/lib/*.lib lib/
 
 test: $(VENV)/.installed
 	$(PY) -m pytest -q

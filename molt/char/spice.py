@@ -285,8 +285,8 @@ FAILURES = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|sim
                       re.IGNORECASE | re.MULTILINE)
 
 
-def simulate(deck, log):
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+def simulate(deck, log, extra=None):
+    environment = {**os.environ, **(extra or {}), "OMP_NUM_THREADS": "1"}
     try:
         with open(log, "w") as output:
             result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=Path(deck).parent,
@@ -302,6 +302,23 @@ def simulate(deck, log):
             end = text.find("\n", failure.end())
             reason = text[start:end if end >= 0 else None].strip()
         raise SpiceError(f"ngspice failed on {deck} ({reason}), see {log}")
+
+
+KIT = "ihp-sg13g2"
+
+
+def kit_environment(directory):
+    """Variables that make ngspice read the kit's start-up file, which loads the PSP models, from directory."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    source = Path(root, KIT, "libs.tech/ngspice/.spiceinit")
+    if not source.is_file():
+        raise SpiceError(f"{source} does not exist")
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    (directory / ".spiceinit").write_text(source.read_text())
+    return {"SPICE_USERINIT_DIR": str(directory.resolve()), "PDK": KIT, "OMP_NUM_THREADS": "1"}
 
 
 # Corners through each input edge and for a while after it force time points there, so that the coarse step of

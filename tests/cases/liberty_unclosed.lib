@@ -1,0 +1,4 @@
+library (unclosed) {
+  time_unit : "1ns";
+  cell (MOLT_LSHV_X1) {
+    area : 72.576;

@@ -10,7 +10,7 @@ MOLT generates level-shifter standard cells for IHP SG13G2 from a topology name 
 | MOLT_TAPH | high-well tap, VDDH decoupling | | | drawn |
 | MOLT_LSCI_X1 | Y = A | VSS..VDD | VDD..VDDH | drawn, rows open |
 
-The cells are described in `doc/lshv.rst`, `doc/lsci.rst` and `doc/frame.rst`. The file `signoff/pending` lists the rows that a drawn cell does not meet yet, with their measured values, and the cells that are planned and not yet built.
+The cells are described in `doc/lshv.rst`, `doc/lsci.rst` and `doc/frame.rst`, and their timing, energy and leakage in `doc/datasheet.rst`. The file `signoff/pending` lists the rows that a drawn cell does not meet yet, with their measured values, and the cells that are planned and not yet built.
 
 ## Use
 
@@ -21,13 +21,15 @@ The make targets below do all the set-up on a fresh machine and then the work. E
 | `make` | draws every cell and writes `build/gds/CELL.gds`, `build/cdl`, `build/lef` (with `molt_site.lef`) and `build/verilog` |
 | `make test` | runs the tests |
 | `make views` | copies the rebuilt LEF, CDL and Verilog views over the committed ones in `lef/`, `cdl/` and `verilog/` |
+| `make liberty` | extracts every cell with `signoff extract` and characterises it at typ and slow into `build/lib/molt_typ.lib` and `build/lib/molt_slow.lib` |
+| `make liberty-views` | copies the rebuilt libraries over the committed ones in `lib/`; run `make views` after it, because the Verilog delays come from `lib/` |
 
 `make` needs no tool beyond the Python imports. Most tests need none either, but the tests below fail when their tool or kit is missing.
 
 | tests | need |
 |---|---|
 | `tests/test_rules.py` | the kit under `$PDK_ROOT` and KLayout on the path, whose runs of the kit's DRC decks give the rule names |
-| the simulation tests in `tests/test_lsci_benches.py` and `tests/test_stress.py` | ngspice on the path |
+| the simulation tests in `tests/test_lsci_benches.py`, `tests/test_stress.py` and `tests/test_liberty.py` | ngspice on the path, and the kit under `$PDK_ROOT` for the kit's models |
 | the block placement in `tests/test_placement.py` | OpenROAD on the path, `$PDK_ROOT` and `$FLOW_HOME` |
 
 A single topology can be built with `.venv/bin/python -m molt build --topology lshv`, at its smallest drive strength unless `--drive` names another. An unknown topology or a drive that the topology cannot build is refused with a message, and nothing is written.
@@ -38,4 +40,4 @@ The rule table `molt/rules/sg13g2.toml` is generated from the kit by `.venv/bin/
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout, Magic, Netgen and OpenROAD on the path, and the sign-off command `signoff`. `signoff run signoff/molt.toml` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item has its entry in the pending list.
 
-`.ci/run` installs what the project uses, runs `make test`, builds the cells, runs the whole sign-off and prints the pending list.
+`.ci/run` installs what the project uses, runs `make test`, builds the cells, characterises them, runs the whole sign-off and prints the pending list.
