@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 export OMP_NUM_THREADS := 1
 
-.PHONY: all cells views liberty liberty-views test signoff clean
+.PHONY: all cells views liberty liberty-views test signoff block block-flow block-check clean
 
 all: cells
 
@@ -34,6 +34,20 @@ test: $(VENV)/.installed
 
 signoff: cells
 	signoff run signoff/molt.toml
+
+# the shifter bank, placed and routed by OpenROAD-flow-scripts in build/block
+BLOCK := build/block
+BLOCK_FLOW := $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=2
+
+block: block-flow block-check
+
+block-flow: cells
+	mkdir -p $(BLOCK)
+	$(PY) block/bank.py > $(BLOCK)/bank.v
+	$(BLOCK_FLOW)
+
+block-check: $(VENV)/.installed
+	openroad -no_init -no_splash -exit -threads 1 block/check.tcl
 
 clean:
 	rm -rf build

@@ -159,8 +159,8 @@ those of the committed LEF abstracts.
    * - MOLT_TAPH
      - VDDH, VDDIO
      - Metal2, Metal3
-     - Metal2 straps over the height, stopping half the wide-metal space short of the top
-       and bottom edges
+     - Metal2 straps over the height, stopping the wide-metal space past half a rail short
+       of the top and bottom edges, so that a via stack on the VSS rail cannot meet them
    * - MOLT_LSCI_X1
      - A
      - Metal1

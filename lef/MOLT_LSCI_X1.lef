@@ -222,6 +222,102 @@ MACRO MOLT_LSCI_X1
       RECT 12.44 4.915 27.35 5.125 ;
       RECT 12.44 4.505 14.675 4.715 ;
       RECT 15.79 4.505 27.35 4.715 ;
+    LAYER Via1 ;
+      RECT 1.425 1.705 1.615 1.895 ;
+      RECT 3.905 5.665 4.095 5.855 ;
+      RECT 1.835 1.215 2.025 1.405 ;
+      RECT 3.395 4.565 3.585 4.755 ;
+      RECT 4.555 5.665 4.745 5.855 ;
+      RECT 2.855 2.405 3.045 2.595 ;
+      RECT 2.745 5.665 2.935 5.855 ;
+      RECT 2.355 4.805 2.545 4.995 ;
+      RECT 4.015 1.705 4.205 1.895 ;
+      RECT 11.56 3.14 11.75 3.33 ;
+      RECT 12.515 5.665 12.705 5.855 ;
+      RECT 7.745 2.395 7.935 2.585 ;
+      RECT 11.83 4.26 12.02 4.45 ;
+      RECT 11.035 3.14 11.225 3.33 ;
+      RECT 7.715 4.975 7.905 5.165 ;
+      RECT 11.575 4.89 11.765 5.08 ;
+      RECT 14.865 4.3 15.055 4.49 ;
+      RECT 12.085 3.14 12.275 3.33 ;
+      RECT 15.405 3.14 15.595 3.33 ;
+      RECT 2.855 0.805 3.045 0.995 ;
+      RECT 2.92 1.625 3.11 1.815 ;
+      RECT 3.85 2.855 4.04 3.045 ;
+      RECT 7.29 2.855 7.48 3.045 ;
+      RECT 4.83 2.445 5.02 2.635 ;
+      RECT 6.665 2.445 6.855 2.635 ;
+      RECT 5.36 0.805 5.55 0.995 ;
+      RECT 11.155 0.805 11.345 0.995 ;
+      RECT 11.965 0.805 12.155 0.995 ;
+      RECT 14.74 0.805 14.93 0.995 ;
+      RECT 4.83 1.215 5.02 1.405 ;
+      RECT 10.74 1.215 10.93 1.405 ;
+      RECT 12.38 1.215 12.57 1.405 ;
+      RECT 14.325 1.215 14.515 1.405 ;
+      RECT 5.245 1.625 5.435 1.815 ;
+      RECT 6.8 1.625 6.99 1.815 ;
+      RECT 8.72 1.625 8.91 1.815 ;
+      RECT 10.325 1.625 10.515 1.815 ;
+      RECT 12.795 1.625 12.985 1.815 ;
+      RECT 14.74 1.625 14.93 1.815 ;
+      RECT 5.66 2.035 5.85 2.225 ;
+      RECT 6.25 2.035 6.44 2.225 ;
+      RECT 9.135 2.035 9.325 2.225 ;
+      RECT 11.155 2.035 11.345 2.225 ;
+      RECT 13.21 2.035 13.4 2.225 ;
+      RECT 14.325 2.035 14.515 2.225 ;
+      RECT 8.72 2.445 8.91 2.635 ;
+      RECT 10.63 2.445 10.82 2.635 ;
+      RECT 12.49 2.445 12.68 2.635 ;
+      RECT 14.74 2.445 14.93 2.635 ;
+      RECT 16.07 0.805 16.26 0.995 ;
+      RECT 21.56 0.805 21.75 0.995 ;
+      RECT 16.485 1.215 16.675 1.405 ;
+      RECT 21.145 1.215 21.335 1.405 ;
+      RECT 16.07 1.625 16.26 1.815 ;
+      RECT 30.29 1.625 30.48 1.815 ;
+      RECT 16.485 2.035 16.675 2.225 ;
+      RECT 29.875 2.035 30.065 2.225 ;
+      RECT 16.07 2.445 16.26 2.635 ;
+      RECT 29.46 2.445 29.65 2.635 ;
+      RECT 16.485 2.855 16.675 3.045 ;
+      RECT 30.29 2.855 30.48 3.045 ;
+      RECT 3.395 5.745 3.585 5.935 ;
+      RECT 4.31 4.515 4.5 4.705 ;
+      RECT 7.26 4.515 7.45 4.705 ;
+      RECT 5.35 4.925 5.54 5.115 ;
+      RECT 6.665 4.925 6.855 5.115 ;
+      RECT 5.86 6.565 6.05 6.755 ;
+      RECT 7.515 6.565 7.705 6.755 ;
+      RECT 8.425 6.565 8.615 6.755 ;
+      RECT 11.12 6.565 11.31 6.755 ;
+      RECT 5.35 6.155 5.54 6.345 ;
+      RECT 10.705 6.155 10.895 6.345 ;
+      RECT 5.765 5.745 5.955 5.935 ;
+      RECT 6.8 5.745 6.99 5.935 ;
+      RECT 8.63 5.745 8.82 5.935 ;
+      RECT 10.29 5.745 10.48 5.935 ;
+      RECT 6.18 5.335 6.37 5.525 ;
+      RECT 9.045 5.335 9.235 5.525 ;
+      RECT 10.835 5.335 11.025 5.525 ;
+      RECT 12.97 4.925 13.16 5.115 ;
+      RECT 14.41 4.925 14.6 5.115 ;
+      RECT 16.07 4.925 16.26 5.115 ;
+      RECT 26.9 4.925 27.09 5.115 ;
+      RECT 13.385 4.515 13.575 4.705 ;
+      RECT 13.995 4.515 14.185 4.705 ;
+      RECT 12.97 5.745 13.16 5.935 ;
+      RECT 14.41 5.745 14.6 5.935 ;
+      RECT 16.07 5.745 16.26 5.935 ;
+      RECT 27.11 5.745 27.3 5.935 ;
+      RECT 13.385 5.335 13.575 5.525 ;
+      RECT 13.995 5.335 14.185 5.525 ;
+      RECT 16.485 5.335 16.675 5.525 ;
+      RECT 26.485 5.335 26.675 5.525 ;
+      RECT 16.485 4.515 16.675 4.705 ;
+      RECT 26.485 4.515 26.675 4.705 ;
     LAYER Metal2 ;
       RECT 1.42 1.7 1.62 5.53 ;
       RECT 3.9 5.33 4.1 5.86 ;
@@ -306,6 +402,84 @@ MACRO MOLT_LSCI_X1
       RECT 12.92 4.51 14.98 4.71 ;
       RECT 16.02 4.51 27.35 4.71 ;
       RECT 3.345 4.1 7.53 4.3 ;
+    LAYER Via2 ;
+      RECT 1.425 5.335 1.615 5.525 ;
+      RECT 3.905 5.335 4.095 5.525 ;
+      RECT 1.835 1.215 2.025 1.405 ;
+      RECT 3.395 1.215 3.585 1.405 ;
+      RECT 2.855 6.155 3.045 6.345 ;
+      RECT 4.555 6.155 4.745 6.345 ;
+      RECT 2.355 0.395 2.545 0.585 ;
+      RECT 4.015 0.395 4.205 0.585 ;
+      RECT 11.56 3.685 11.75 3.875 ;
+      RECT 12.515 3.685 12.705 3.875 ;
+      RECT 2.855 0.805 3.045 0.995 ;
+      RECT 4.47 0.805 4.66 0.995 ;
+      RECT 14.74 0.805 14.93 0.995 ;
+      RECT 16.07 0.805 16.26 0.995 ;
+      RECT 21.56 0.805 21.75 0.995 ;
+      RECT 2.855 1.625 3.045 1.815 ;
+      RECT 4.47 1.625 4.66 1.815 ;
+      RECT 14.74 1.625 14.93 1.815 ;
+      RECT 16.07 1.625 16.26 1.815 ;
+      RECT 30.29 1.625 30.48 1.815 ;
+      RECT 2.855 2.445 3.045 2.635 ;
+      RECT 3.85 2.445 4.04 2.635 ;
+      RECT 7.29 2.445 7.48 2.635 ;
+      RECT 8.2 2.445 8.39 2.635 ;
+      RECT 14.74 2.445 14.93 2.635 ;
+      RECT 16.07 2.445 16.26 2.635 ;
+      RECT 30.08 2.445 30.27 2.635 ;
+      RECT 4.885 2.035 5.075 2.225 ;
+      RECT 6.875 2.035 7.065 2.225 ;
+      RECT 8.615 2.035 8.805 2.225 ;
+      RECT 14.325 2.035 14.515 2.225 ;
+      RECT 16.485 2.035 16.675 2.225 ;
+      RECT 29.665 2.035 29.855 2.225 ;
+      RECT 4.885 1.215 5.075 1.405 ;
+      RECT 14.325 1.215 14.515 1.405 ;
+      RECT 16.485 1.215 16.675 1.405 ;
+      RECT 21.145 1.215 21.335 1.405 ;
+      RECT 4.885 0.395 5.075 0.585 ;
+      RECT 14.325 0.395 14.515 0.585 ;
+      RECT 16.485 0.395 16.675 0.585 ;
+      RECT 21.145 0.395 21.335 0.585 ;
+      RECT 22.06 0.44 22.25 0.63 ;
+      RECT 22.06 0.85 22.25 1.04 ;
+      RECT 30.58 2.08 30.77 2.27 ;
+      RECT 3.395 6.565 3.585 6.755 ;
+      RECT 4.1 6.565 4.29 6.755 ;
+      RECT 5.01 6.565 5.2 6.755 ;
+      RECT 11.12 6.565 11.31 6.755 ;
+      RECT 3.395 5.745 3.585 5.935 ;
+      RECT 5.01 5.745 5.2 5.935 ;
+      RECT 11.12 5.745 11.31 5.935 ;
+      RECT 12.97 5.745 13.16 5.935 ;
+      RECT 14.41 5.745 14.6 5.935 ;
+      RECT 16.07 5.745 16.26 5.935 ;
+      RECT 27.11 5.745 27.3 5.935 ;
+      RECT 3.395 4.925 3.585 5.115 ;
+      RECT 4.36 4.925 4.55 5.115 ;
+      RECT 7.26 4.925 7.45 5.115 ;
+      RECT 12.97 4.925 13.16 5.115 ;
+      RECT 14.41 4.925 14.6 5.115 ;
+      RECT 16.07 4.925 16.26 5.115 ;
+      RECT 26.9 4.925 27.09 5.115 ;
+      RECT 4.515 6.975 4.705 7.165 ;
+      RECT 14.74 6.975 14.93 7.165 ;
+      RECT 5.425 5.335 5.615 5.525 ;
+      RECT 6.845 5.335 7.035 5.525 ;
+      RECT 8.17 5.335 8.36 5.525 ;
+      RECT 12.06 5.335 12.25 5.525 ;
+      RECT 13.385 5.335 13.575 5.525 ;
+      RECT 13.995 5.335 14.185 5.525 ;
+      RECT 16.485 5.335 16.675 5.525 ;
+      RECT 26.485 5.335 26.675 5.525 ;
+      RECT 5.425 6.155 5.615 6.345 ;
+      RECT 10.705 6.155 10.895 6.345 ;
+      RECT 16.265 6.2 16.455 6.39 ;
+      RECT 16.265 6.61 16.455 6.8 ;
+      RECT 27.4 4.97 27.59 5.16 ;
     LAYER Metal3 ;
       RECT 1.42 5.33 4.1 5.53 ;
       RECT 1.375 5.33 1.665 5.53 ;

@@ -119,6 +119,19 @@ MACRO MOLT_LSHV_X1
       RECT 3.92 5.98 5.675 6.33 ;
       RECT 3.895 4.18 4.105 4.47 ;
       RECT 3.075 1.745 3.285 2.035 ;
+    LAYER Via1 ;
+      RECT 4.935 4.365 5.125 4.555 ;
+      RECT 6.475 4.365 6.665 4.555 ;
+      RECT 0.365 1.545 0.555 1.735 ;
+      RECT 2.595 0.48 2.785 0.67 ;
+      RECT 5.045 2.46 5.235 2.65 ;
+      RECT 5.965 6.56 6.155 6.75 ;
+      RECT 4.42 5.09 4.61 5.28 ;
+      RECT 3.905 4.23 4.095 4.42 ;
+      RECT 3.085 1.795 3.275 1.985 ;
+      RECT 7.025 0.48 7.215 0.67 ;
+      RECT 7.515 1.315 7.705 1.505 ;
+      RECT 5.965 4.515 6.155 4.705 ;
     LAYER Metal2 ;
       RECT 5.04 2.41 5.24 2.7 ;
       RECT 5.96 6.51 6.16 6.8 ;
@@ -134,6 +147,11 @@ MACRO MOLT_LSHV_X1
       RECT 3.08 0.475 3.28 3.45 ;
       RECT 3.08 0.475 7.22 0.675 ;
       RECT 7.02 0.43 7.22 0.72 ;
+    LAYER Via2 ;
+      RECT 4.935 4.365 5.125 4.555 ;
+      RECT 6.475 4.365 6.665 4.555 ;
+      RECT 2.105 3.005 2.295 3.195 ;
+      RECT 2.105 4.365 2.295 4.555 ;
   END
 END MOLT_LSHV_X1
 END LIBRARY

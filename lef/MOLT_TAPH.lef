@@ -46,7 +46,7 @@ MACRO MOLT_TAPH
         RECT 2.36 6.19 5.815 6.35 ;
         RECT 5.525 6.165 5.815 6.375 ;
       LAYER Metal2 ;
-        RECT 5.45 0.12 5.89 7.44 ;
+        RECT 5.45 0.46 5.89 7.1 ;
       LAYER Metal3 ;
         RECT 0 3.56 6.72 4 ;
     END
@@ -57,7 +57,7 @@ MACRO MOLT_TAPH
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0.83 0.12 1.27 7.44 ;
+        RECT 0.83 0.46 1.27 7.1 ;
       LAYER Metal3 ;
         RECT 0 2.88 6.72 3.32 ;
         RECT 0 4.24 6.72 4.68 ;
@@ -74,6 +74,13 @@ MACRO MOLT_TAPH
     END
   END VSS
   OBS
+    LAYER Via1 ;
+      RECT 5.575 1.195 5.765 1.385 ;
+      RECT 5.575 6.175 5.765 6.365 ;
+    LAYER Via2 ;
+      RECT 0.955 3.005 1.145 3.195 ;
+      RECT 0.955 4.365 1.145 4.555 ;
+      RECT 5.575 3.685 5.765 3.875 ;
   END
 END MOLT_TAPH
 END LIBRARY

@@ -86,9 +86,9 @@ def draw(cell, rules):
     strap = fr.bar_width
     vddio_x = fr.high_well_side // 2
     vddh_x = width - fr.high_well_side // 2
-    # The straps stop half the wide-metal space short of the top and bottom edges, because a tap stacked on
-    # another one a site over would otherwise bring the two straps' ends within M2.b.
-    end = rules.snap_up(-(-fr.bar_space // 2))
+    # The straps stop the wide-metal space past half a rail from the top and bottom edges. A tap sits under a
+    # VSS column of the block's grid, whose via stack puts a Metal2 pad as tall as the rail on each edge.
+    end = rules.snap_up(fr.rail_width // 2 + fr.bar_space)
     for x, net in ((vddio_x, "VDDIO"), (vddh_x, "VDDH")):
         canvas.pin(net, "Metal2", Box(x - strap // 2, end, x + strap // 2, fr.height - end), use="POWER",
                    direction="INOUT")

@@ -4,6 +4,7 @@ from ..layout.canvas import Groups, touching
 
 METALS = ["Metal1", "Metal2", "Metal3"]
 CUTS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
+OBS_LAYERS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3"]
 MACRO_CLASSES = ["CORE"] + [f"CORE {kind}" for kind in ("FEEDTHRU", "TIEHIGH", "TIELOW", "SPACER", "ANTENNACELL", "WELLTAP")]
 
 
@@ -83,9 +84,14 @@ def lef(cell, canvas, site):
         if not found:
             raise ValueError(f"{cell.name}: port {port.name} has no metal")
         lines += ["    END", f"  END {port.name}"]
+    # Every cut is an obstruction, pins' own included, because a router that
+    # cannot see a cell's Via1 drops its own onto it or beside it.
     lines.append("  OBS")
-    for layer in METALS:
-        shapes = unique([box for index, box in enumerate(canvas.boxes(layer)) if owner[(layer, index)] is None])
+    for layer in OBS_LAYERS:
+        if layer in CUTS:
+            shapes = unique(canvas.boxes(layer))
+        else:
+            shapes = unique([box for index, box in enumerate(canvas.boxes(layer)) if owner[(layer, index)] is None])
         if shapes:
             lines.append(f"    LAYER {layer} ;")
             lines += [f"      RECT {microns(b.x1)} {microns(b.y1)} {microns(b.x2)} {microns(b.y2)} ;" for b in shapes]

@@ -22,6 +22,7 @@ The make targets below do all the set-up on a fresh machine and then the work. E
 | `make test` | runs the tests |
 | `make views` | copies the rebuilt LEF, CDL and Verilog views over the committed ones in `lef/`, `cdl/` and `verilog/` |
 | `make liberty` | extracts every cell with `signoff extract` and characterises it at typ and slow into `build/lib/molt_typ.lib` and `build/lib/molt_slow.lib` |
+| `make block` | places and routes the shifter bank of `block/` with OpenROAD-flow-scripts in `build/block` and checks that no high net reaches a kit cell; see `doc/block.rst` |
 | `make liberty-views` | copies the rebuilt libraries over the committed ones in `lib/`; run `make views` after it, because the Verilog delays come from `lib/` |
 
 `make` needs no tool beyond the Python imports. Most tests need none either, but the tests below fail when their tool or kit is missing.
@@ -40,4 +41,4 @@ The rule table `molt/rules/sg13g2.toml` is generated from the kit by `.venv/bin/
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout, Magic, Netgen and OpenROAD on the path, and the sign-off command `signoff`. `signoff run signoff/molt.toml` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item has its entry in the pending list.
 
-`.ci/run` installs what the project uses, runs `make test`, builds the cells, characterises them, runs the whole sign-off and prints the pending list.
+`.ci/run` installs what the project uses, runs `make test`, builds the cells, characterises them, places and routes the shifter bank, runs the whole sign-off and prints the pending list.
