@@ -6,8 +6,7 @@ import sys
 CELLS = [
     ("io", "MOLT_LSHV_X1", 8),
     ("h", "MOLT_LSCI_X1", 8),
-    # MOLT_LSC_X1 joins at 8 once its LEF, GDS and Liberty are committed
-    ("c", "MOLT_LSC_X1", 0),
+    ("c", "MOLT_LSC_X1", 8),
 ]
 
 

@@ -16,9 +16,9 @@ export ADDITIONAL_SLOW_LIBS = $(MOLT_HOME)/lib/molt_slow.lib
 export ADDITIONAL_SITES = DoubleSite
 export DONT_USE_CELLS += MOLT_*
 
-# floorplan: two columns of the platform's stripe pitch, four DoubleSite rows of shifters under the flip-flops
-export DIE_AREA = 0 0 189.6 98.28
-export CORE_AREA = 19.2 18.9 170.4 79.38
+# floorplan: two columns of the platform's stripe pitch and ten DoubleSite rows, one kind of shifter to a row from the bottom and the flip-flops above
+export DIE_AREA = 0 0 189.6 113.4
+export CORE_AREA = 19.2 18.9 170.4 94.5
 export PLACE_DENSITY = 0.45
 
 # hooks

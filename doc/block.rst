@@ -26,19 +26,17 @@ Design
      - 8
      - launch_h_N, sg13g2_dfrbpq_1
      - y_h[N]
-   * - MOLT_TAPH
-     - 8
-     - none
-     - none
    * - MOLT_LSC_X1
-     - 0
+     - 8
      - launch_c_N, sg13g2_dfrbpq_1
      - y_c[N]
+   * - MOLT_TAPH
+     - 11
+     - none
+     - none
 
 The netlist is written by ``block/bank.py`` from its table ``CELLS``, which gives the count of
-each shifter. MOLT_LSC_X1 stands in that table at a count of 0 and joins the bank when its
-count is raised to 8, once its LEF, GDS and Liberty are committed. The taps are not in the
-netlist. They are inserted by the placement hook.
+each shifter. The taps are not in the netlist. They are inserted by the placement hook.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -55,7 +53,7 @@ netlist. They are inserted by the placement hook.
      - input
      - VDD
      - Metal2 or Metal3, placed by the flow
-   * - d_io[7:0], d_h[7:0]
+   * - d_io[7:0], d_h[7:0], d_c[7:0]
      - input
      - VDD
      - Metal2 or Metal3, placed by the flow
@@ -63,7 +61,7 @@ netlist. They are inserted by the placement hook.
      - output
      - VDDIO
      - Metal2 or Metal3, placed by the flow
-   * - y_h[7:0]
+   * - y_h[7:0], y_c[7:0]
      - output
      - VDD..VDDH
      - Metal2 or Metal3, placed by the flow
@@ -125,7 +123,7 @@ Variables
      - ``build/block/bank.v``
      - the netlist is structural, so Yosys is skipped
    * - ``DIE_AREA``, ``CORE_AREA``
-     - 189.6 x 98.28 um, core from (19.2, 18.9) to (170.4, 79.38) um
+     - 189.6 x 113.4 um, core from (19.2, 18.9) to (170.4, 94.5) um
      - two pitches of the platform's TopMetal1 stripes, and room for the core ring
    * - ``PLACE_DENSITY``
      - 0.45
@@ -213,9 +211,8 @@ Measured times
 --------------
 
 The times below are those of ``make block`` on this machine, as each step's log under
-``build/block/logs`` records them, with ``NUM_CORES=2``. The whole command took 75.6 s of
-wall time, which includes ``make cells``. ``signoff run signoff/molt.toml --only routed`` then
-took 15.7 s.
+``build/block/logs`` records them, with ``NUM_CORES=2``. The whole command took 154 s of wall
+time, which includes ``make cells``.
 
 .. list-table::
    :header-rows: 1
@@ -225,19 +222,21 @@ took 15.7 s.
    * - synthesis (netlist read), floorplan, tap and PDN hooks, placement
      - under 1 each
    * - 4_1_cts
-     - 3
+     - 2
    * - 5_1_grt
-     - 15
+     - 20
    * - 5_2_route
-     - 18
+     - 100
    * - 6_1_merge
      - 2
    * - 6_report
      - 2
-   * - all steps
-     - 40
 
-Detailed routing ended with no violation in its fourth iteration.
+Detailed routing ended with no violation after 53 iterations. Before MOLT_LSC_X1 joined the
+bank, in a core 60.48 um tall, the same command took 75.6 s and detailed routing
+ended after four iterations. With the third shifter row in that core, global placement of the
+flip-flops diverged at densities of 0.45 and 0.65, so the core was made two DoubleSite rows
+taller.
 
 Use in another design
 ---------------------

@@ -248,3 +248,99 @@ Delay and energy of MOLT_LSCI_X1 at typ against the load, at input transitions o
 
 .. image:: datasheet/MOLT_LSCI_X1.svg
    :alt: delay and energy of MOLT_LSCI_X1 against load
+
+MOLT_LSC_X1
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - typ
+     - slow
+   * - area
+     - um2
+     - 90.72
+     - 90.72
+   * - A capacitance
+     - fF
+     - 5.778
+     - 5.62
+   * - delay rise, 0.0186 ns, 0.001 pF
+     - ps
+     - 196.3
+     - 300.4
+   * - delay fall, 0.0186 ns, 0.001 pF
+     - ps
+     - 118.9
+     - 192.4
+   * - slew rise, 0.0186 ns, 0.001 pF
+     - ps
+     - 240.7
+     - 371.5
+   * - slew fall, 0.0186 ns, 0.001 pF
+     - ps
+     - 153.5
+     - 240.2
+   * - delay rise, 0.3294 ns, 0.0648 pF
+     - ps
+     - 1238
+     - 1807
+   * - delay fall, 0.3294 ns, 0.0648 pF
+     - ps
+     - 520.8
+     - 803.7
+   * - slew rise, 0.3294 ns, 0.0648 pF
+     - ps
+     - 1724
+     - 2648
+   * - slew fall, 0.3294 ns, 0.0648 pF
+     - ps
+     - 1008
+     - 1563
+   * - delay rise, 2.5074 ns, 0.3 pF
+     - ps
+     - 5207
+     - 7530
+   * - delay fall, 2.5074 ns, 0.3 pF
+     - ps
+     - 1833
+     - 2890
+   * - slew rise, 2.5074 ns, 0.3 pF
+     - ps
+     - 7164
+     - 1.104e+04
+   * - slew fall, 2.5074 ns, 0.3 pF
+     - ps
+     - 3879
+     - 5939
+   * - energy rise plus fall, 0.0186 ns, 0.001 pF
+     - fJ
+     - 64
+     - 51.17
+   * - energy rise plus fall, 0.3294 ns, 0.0648 pF
+     - fJ
+     - 144.2
+     - 106.9
+   * - energy rise plus fall, 2.5074 ns, 0.3 pF
+     - fJ
+     - 442.8
+     - 310.6
+   * - leakage, !A
+     - pW
+     - 210.7
+     - 934.9
+   * - leakage, A
+     - pW
+     - 236.2
+     - 1168
+   * - cell leakage, leakiest state
+     - pW
+     - 236.2
+     - 1168
+
+Delay and energy of MOLT_LSC_X1 at typ against the load, at input transitions of 0.0186, 0.3294, 2.5074 ns.
+
+.. image:: datasheet/MOLT_LSC_X1.svg
+   :alt: delay and energy of MOLT_LSC_X1 against load

@@ -399,4 +399,168 @@ library (molt_slow) {
       }
     }
   }
+  cell (MOLT_LSC_X1) {
+    area : 90.72;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (2.16, 2.64);
+    cell_leakage_power : 1167.75;
+    leakage_power () {
+      when : "!A";
+      value : 934.857;
+    }
+    leakage_power () {
+      when : "A";
+      value : 1167.75;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+      std_cell_main_rail : true;
+    }
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00562002;
+      rise_capacitance : 0.00561995;
+      fall_capacitance : 0.00562002;
+      max_transition : 2.5074;
+      level_shifter_data_pin : true;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDDH;
+      related_ground_pin : VDD;
+      function : "A";
+      max_capacitance : 0.3;
+      min_capacitance : 0.001;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.300416, 0.790829, 1.12841, 1.68206, 2.6035, 4.12959, 6.65038", \
+            "0.329048, 0.821599, 1.15865, 1.71171, 2.63263, 4.15833, 6.67884", \
+            "0.358536, 0.853868, 1.19076, 1.74346, 2.664, 4.18938, 6.70968", \
+            "0.416466, 0.917281, 1.2547, 1.80746, 2.72783, 4.253, 6.77316", \
+            "0.524667, 1.03378, 1.37311, 1.9271, 2.84816, 4.3737, 6.89417", \
+            "0.728519, 1.24524, 1.58725, 2.14359, 3.06644, 4.59322, 7.11477", \
+            "1.12529, 1.65009, 1.99475, 2.55368, 3.47878, 5.00724, 7.53049" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.371526, 1.16473, 1.72494, 2.65098, 4.19827, 6.77171, 11.0538", \
+            "0.368683, 1.1636, 1.72425, 2.65056, 4.19801, 6.77155, 11.0537", \
+            "0.367352, 1.16237, 1.7234, 2.64998, 4.19762, 6.77128, 11.0535", \
+            "0.365959, 1.15924, 1.7209, 2.64808, 4.19623, 6.77028, 11.0528", \
+            "0.359377, 1.15177, 1.71449, 2.64287, 4.19219, 6.76726, 11.0506", \
+            "0.341494, 1.13739, 1.70302, 2.63274, 4.18373, 6.76056, 11.0456", \
+            "0.330851, 1.1193, 1.6831, 2.6146, 4.16977, 6.74833, 11.0356" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.192445, 0.378723, 0.501441, 0.702516, 1.0368, 1.58986, 2.5043", \
+            "0.22029, 0.405852, 0.528132, 0.728826, 1.06284, 1.6157, 2.53002", \
+            "0.247714, 0.433638, 0.555603, 0.756002, 1.08974, 1.6424, 2.55658", \
+            "0.294874, 0.482032, 0.603715, 0.803707, 1.13702, 1.68933, 2.60326", \
+            "0.364104, 0.553525, 0.674822, 0.873968, 1.20649, 1.75826, 2.67183", \
+            "0.460846, 0.650521, 0.771509, 0.971169, 1.30278, 1.85235, 2.76497", \
+            "0.586929, 0.777291, 0.898603, 1.09692, 1.42736, 1.9779, 2.88956" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.240222, 0.744775, 1.05833, 1.56182, 2.38364, 3.72812, 5.93847", \
+            "0.240648, 0.745339, 1.05878, 1.56214, 2.38388, 3.7283, 5.93859", \
+            "0.2425, 0.746096, 1.05939, 1.56263, 2.38424, 3.72856, 5.93879", \
+            "0.24708, 0.747237, 1.0601, 1.56309, 2.38453, 3.72873, 5.93887", \
+            "0.250699, 0.74914, 1.06137, 1.56429, 2.38467, 3.72868, 5.93873", \
+            "0.258028, 0.751006, 1.06266, 1.56483, 2.3853, 3.72864, 5.93841", \
+            "0.284575, 0.755567, 1.06133, 1.56415, 2.38505, 3.72928, 5.93881" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "-0.00395538, -0.00898861, -0.0128053, -0.0191653, -0.0297714, -0.0472964, -0.0762542", \
+            "-0.00444264, -0.00954175, -0.0133306, -0.0196611, -0.0302416, -0.0477476, -0.0766925", \
+            "-0.00457514, -0.00980217, -0.0135803, -0.0198919, -0.0304532, -0.0479437, -0.0768778", \
+            "-0.00446261, -0.00997701, -0.0137767, -0.020086, -0.0306346, -0.0481121, -0.0770369", \
+            "-0.00397879, -0.00991357, -0.0137979, -0.0201515, -0.0307163, -0.0481987, -0.0771273", \
+            "-0.00314547, -0.00924027, -0.0132181, -0.0196456, -0.0302535, -0.0477596, -0.0767076", \
+            "-0.00145066, -0.00743137, -0.0114242, -0.0178906, -0.0285362, -0.0460698, -0.0750458" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00149544, 0.00372112, 0.00550918, 0.00885726, 0.0151739, 0.0268779, 0.0482186", \
+            "0.00108341, 0.00333474, 0.00513114, 0.00848664, 0.0148101, 0.0265194, 0.0478639", \
+            "0.000907591, 0.00316951, 0.00497318, 0.00833879, 0.014672, 0.0263896, 0.0477405", \
+            "0.000820283, 0.00308125, 0.00489545, 0.00827322, 0.0146188, 0.0263464, 0.0477042", \
+            "0.0010665, 0.00326169, 0.00506601, 0.00843291, 0.0147777, 0.026513, 0.0478765", \
+            "0.00181571, 0.00405255, 0.00582699, 0.00916739, 0.0154773, 0.0271436, 0.0484853", \
+            "0.00337125, 0.00579415, 0.00761122, 0.0109702, 0.017261, 0.0289118, 0.0501766" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0241327, 0.0341494, 0.0418099, 0.0545436, 0.0757606, 0.110773, 0.168536", \
+            "0.0243825, 0.034575, 0.0421803, 0.0548561, 0.0760234, 0.111, 0.168738", \
+            "0.0247144, 0.0351866, 0.0427722, 0.0554126, 0.0765435, 0.111491, 0.16921", \
+            "0.0254292, 0.0365048, 0.0441363, 0.0567778, 0.0778896, 0.112817, 0.170522", \
+            "0.02695, 0.039003, 0.046814, 0.0595585, 0.0807186, 0.115671, 0.173399", \
+            "0.0307866, 0.0437313, 0.0517931, 0.0647334, 0.0860201, 0.121058, 0.17886", \
+            "0.0391861, 0.0529254, 0.0611862, 0.0743201, 0.0957579, 0.130909, 0.188821" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0295021, 0.0418005, 0.0495351, 0.0612775, 0.0790946, 0.10583, 0.145905", \
+            "0.029926, 0.0421104, 0.0497772, 0.0614598, 0.0792297, 0.105931, 0.145983", \
+            "0.0302003, 0.0424266, 0.0500448, 0.0616734, 0.0793925, 0.106054, 0.146078", \
+            "0.0304217, 0.0428364, 0.0504036, 0.0619604, 0.0796062, 0.106207, 0.146187", \
+            "0.0305995, 0.0432893, 0.0508235, 0.0622953, 0.0798449, 0.106366, 0.146291", \
+            "0.0309879, 0.0437223, 0.0513005, 0.0627575, 0.0802015, 0.106572, 0.146412", \
+            "0.0319753, 0.0443388, 0.0518211, 0.0631834, 0.0805828, 0.106934, 0.146671" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -399,4 +399,168 @@ library (molt_typ) {
       }
     }
   }
+  cell (MOLT_LSC_X1) {
+    area : 90.72;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (2.16, 2.64);
+    cell_leakage_power : 236.179;
+    leakage_power () {
+      when : "!A";
+      value : 210.653;
+    }
+    leakage_power () {
+      when : "A";
+      value : 236.179;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+      std_cell_main_rail : true;
+    }
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00577815;
+      rise_capacitance : 0.00577799;
+      fall_capacitance : 0.00577815;
+      max_transition : 2.5074;
+      level_shifter_data_pin : true;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDDH;
+      related_ground_pin : VDD;
+      function : "A";
+      max_capacitance : 0.3;
+      min_capacitance : 0.001;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.196327, 0.523992, 0.749525, 1.11962, 1.73516, 2.74901, 4.42435", \
+            "0.224669, 0.554824, 0.779977, 1.14958, 1.76468, 2.77818, 4.45328", \
+            "0.252228, 0.585441, 0.810776, 1.18033, 1.79529, 2.80867, 4.48369", \
+            "0.303407, 0.641733, 0.867981, 1.23804, 1.85321, 2.8667, 4.54184", \
+            "0.398966, 0.742934, 0.970641, 1.3418, 1.95769, 2.97165, 4.64725", \
+            "0.592131, 0.937528, 1.16649, 1.53877, 2.15544, 3.16996, 4.84626", \
+            "0.950508, 1.29908, 1.52686, 1.89923, 2.51601, 3.53025, 5.20652" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.240708, 0.759609, 1.12516, 1.72862, 2.7356, 4.40816, 7.1874", \
+            "0.238439, 0.758372, 1.12433, 1.72806, 2.73522, 4.40789, 7.18721", \
+            "0.237729, 0.75672, 1.12302, 1.72704, 2.73444, 4.4073, 7.18676", \
+            "0.235696, 0.752728, 1.11958, 1.72421, 2.73218, 4.40552, 7.18537", \
+            "0.223392, 0.744881, 1.11284, 1.71827, 2.72714, 4.40138, 7.18204", \
+            "0.215192, 0.732332, 1.10031, 1.70747, 2.71804, 4.39318, 7.17499", \
+            "0.211922, 0.722757, 1.0892, 1.6937, 2.70333, 4.3807, 7.1637" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.118892, 0.234475, 0.311359, 0.43751, 0.647433, 0.993612, 1.56323", \
+            "0.145238, 0.260609, 0.337172, 0.463029, 0.672662, 1.01864, 1.58809", \
+            "0.168139, 0.284074, 0.360436, 0.486097, 0.695495, 1.04127, 1.6106", \
+            "0.201909, 0.319409, 0.395572, 0.520787, 0.729706, 1.07518, 1.64428", \
+            "0.250269, 0.367596, 0.443952, 0.569344, 0.777539, 1.12185, 1.69036", \
+            "0.313392, 0.431609, 0.507642, 0.632119, 0.839792, 1.18482, 1.75239", \
+            "0.395341, 0.515095, 0.591436, 0.716007, 0.92317, 1.26604, 1.83309" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.153529, 0.477438, 0.680096, 1.00769, 1.54427, 2.4263, 3.87889", \
+            "0.154679, 0.477898, 0.680461, 1.00793, 1.54442, 2.4264, 3.87894", \
+            "0.156864, 0.478235, 0.680679, 1.00808, 1.5445, 2.42642, 3.87896", \
+            "0.158707, 0.479206, 0.68156, 1.00847, 1.54447, 2.42633, 3.87886", \
+            "0.159982, 0.479856, 0.681926, 1.00888, 1.54486, 2.42658, 3.87867", \
+            "0.1737, 0.479303, 0.681522, 1.00826, 1.5445, 2.42664, 3.8789", \
+            "0.196227, 0.493189, 0.688668, 1.00898, 1.54423, 2.42599, 3.87856" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "-0.00612327, -0.0149695, -0.0215393, -0.0324299, -0.0505228, -0.080308, -0.129317", \
+            "-0.00673446, -0.0157748, -0.0223015, -0.0331415, -0.0511889, -0.0809395, -0.129925", \
+            "-0.00662687, -0.0159742, -0.0225129, -0.0333423, -0.0513722, -0.0811077, -0.130083", \
+            "-0.00606637, -0.0159224, -0.0225381, -0.0333996, -0.0514357, -0.0811705, -0.130147", \
+            "-0.00500635, -0.0151756, -0.0219011, -0.032831, -0.0508976, -0.0806461, -0.129637", \
+            "-0.00299751, -0.0129998, -0.0197513, -0.0307112, -0.0487887, -0.0785372, -0.127539", \
+            "0.00138653, -0.00849004, -0.0151741, -0.0260661, -0.0440866, -0.0737673, -0.122715" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00192144, 0.00490768, 0.00750671, 0.0123747, 0.0214597, 0.0380404, 0.0677847", \
+            "0.00135432, 0.00439439, 0.0070122, 0.0118984, 0.021, 0.0375943, 0.0673473", \
+            "0.00127399, 0.00433354, 0.00695501, 0.0118519, 0.020965, 0.0375681, 0.0673303", \
+            "0.00156006, 0.00458796, 0.0072047, 0.0120889, 0.0211954, 0.0377999, 0.0675641", \
+            "0.00257455, 0.00559448, 0.00817912, 0.0130407, 0.0221005, 0.0386252, 0.0683568", \
+            "0.00458115, 0.00784872, 0.0104766, 0.01532, 0.0243422, 0.0408509, 0.0704862", \
+            "0.00902251, 0.0126785, 0.0153714, 0.0202593, 0.0292956, 0.0457622, 0.0753259" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0318312, 0.0495072, 0.0626642, 0.0844325, 0.120669, 0.180256, 0.278294", \
+            "0.0325183, 0.0506454, 0.0637205, 0.0853926, 0.121539, 0.18106, 0.279052", \
+            "0.0333138, 0.0520826, 0.0651864, 0.0868448, 0.122961, 0.182455, 0.28043", \
+            "0.0349469, 0.0548352, 0.0681047, 0.0898437, 0.125984, 0.185489, 0.283476", \
+            "0.0389963, 0.0599659, 0.0735037, 0.0954229, 0.131653, 0.191216, 0.289256", \
+            "0.0484968, 0.0701428, 0.0838862, 0.105975, 0.142288, 0.201904, 0.300007", \
+            "0.0656582, 0.0875636, 0.101354, 0.123449, 0.159721, 0.21925, 0.317277" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0363743, 0.0517189, 0.0609601, 0.0747735, 0.0954713, 0.126239, 0.172062", \
+            "0.0370493, 0.0522768, 0.0614042, 0.075111, 0.0957089, 0.126404, 0.172173", \
+            "0.037305, 0.0526558, 0.06173, 0.0753684, 0.0958904, 0.126525, 0.172251", \
+            "0.037474, 0.0531052, 0.062128, 0.0756745, 0.0960948, 0.126652, 0.17232", \
+            "0.0377885, 0.053555, 0.0626103, 0.0761167, 0.0964075, 0.126817, 0.172396", \
+            "0.0387544, 0.054158, 0.063106, 0.0765288, 0.09679, 0.127163, 0.172599", \
+            "0.0406763, 0.0553151, 0.0640925, 0.0773303, 0.0973837, 0.127517, 0.172879" \
+          );
+        }
+      }
+    }
+  }
 }

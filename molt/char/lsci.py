@@ -515,6 +515,10 @@ class Bench:
     directory: Path
     vdd: float
     vddh: float
+    # the net that the agreement run forces, the ladder nets it reduces and other nets whose devices it reads
+    kick: str = KICK_NET
+    floating: tuple = FLOATING_NETS
+    measured: tuple = ()
 
     @property
     def middle(self):
@@ -599,14 +603,14 @@ class Bench:
     def agreement(self):
         """nl3's step when d2 is forced through VDD in 0.1 ps, the op-point capacitances just before it, and the
         rest that let nl3 settle."""
-        self.extraction.require(KICK_NET, LATCH_NET, *FLOATING_NETS)
-        devices = {net: latch_devices(self.extraction, net) for net in (LATCH_NET, *FLOATING_NETS)}
+        self.extraction.require(self.kick, LATCH_NET, *self.floating, *self.measured)
+        devices = {net: latch_devices(self.extraction, net) for net in (LATCH_NET, *self.floating, *self.measured)}
         copy = self.directory / "lsci_agreement.spice"
-        write_copy(self.extraction, copy, ports=[KICK_NET])
+        write_copy(self.extraction, copy, ports=[self.kick])
         return lengthened(lambda rest: self.forced_run(copy, devices, rest))
 
     def forced_run(self, copy, devices, rest):
-        # d2 is the inverse of A, as the chain drives it: rest high, step down, rest low, step up
+        # the forced net is the inverse of A, as the cell drives it: rest high, step down, rest low, step up
         edge = OWN_EDGE * RAMP
         fall_step = START + edge + rest
         rise_edge = fall_step + STEP + START
@@ -617,14 +621,14 @@ class Bench:
         forced = [(0.0, 0.0), (START, 0.0), (START + edge, self.vdd), (fall_step, self.vdd), (fall_step + STEP, 0.0),
                   *[(fall_step + STEP + read, 0.0) for read in READS], (rise_step, 0.0),
                   (rise_step + STEP, self.vdd), *[(rise_step + STEP + read, self.vdd) for read in READS]]
-        lines = self.preamble("dV agreement, d2 forced", copy, extra=[KICK_NET]) + [
+        lines = self.preamble(f"dV agreement, {self.kick} forced", copy, extra=[self.kick]) + [
             *source("VA", "a", logic),
-            *source(f"V{KICK_NET.upper()}", KICK_NET, forced),
+            *source(f"V{self.kick.upper()}", self.kick, forced),
             f"CLOAD y 0 {LOAD:.6g}",
         ]
 
         # nets and op-point quantities to save
-        vectors = {net_vector(net, forced=[KICK_NET]): net for net in (KICK_NET, LATCH_NET)}
+        vectors = {net_vector(net, forced=[self.kick]): net for net in (self.kick, LATCH_NET)}
         for device in {device.name: device for on_net in devices.values() for device in on_net}.values():
             vectors.update({quantity_vector(device, quantity): f"{device.name}.{quantity}" for quantity in QUANTITIES})
         lines += wrapped(".save", vectors)

@@ -145,6 +145,36 @@ CELLS = {
                                                       window=1.32),
         },
     ),
+    # The plain shifter's output is its right ladder's top node, so the load of every toggle sits on the ladder.
+    "MOLT_LSC_X1": Cell(
+        supplies=("VDD", "VDDH"),
+        window=("VDDH", "VDD"),
+        rest=(("in_b", "VDD"), ("nl1", "VDD"), ("nl2", "VDDH"), ("nl3", "VDDH"), ("nr1", "VSS"), ("nr2", "VSS"),
+              ("Y", "VDD")),
+        scenarios={
+            "toggle_500m": Scenario("toggle", frequency=500e6),
+            "toggle_1g": Scenario("toggle", frequency=1e9),
+            "toggle_500m_largest_load": Scenario("toggle", frequency=500e6, load=LARGEST_LOAD),
+            "toggle_1g_largest_load": Scenario("toggle", frequency=1e9, load=LARGEST_LOAD),
+            "toggle_500m_smallest_load": Scenario("toggle", frequency=500e6, load=SMALLEST_LOAD),
+            "toggle_slow": Scenario("toggle", frequency=20e6, cycles=2, edge=SLOWEST_EDGE, max_step=50e-12),
+            "toggle_500m_window_high": Scenario("toggle", frequency=500e6, window=1.32),
+            "toggle_1g_window_high": Scenario("toggle", frequency=1e9, window=1.32),
+            "power_up": Scenario("power_up", max_step=RAMP_STEP),
+            "power_down": Scenario("power_down", held="high", max_step=RAMP_STEP),
+            "window_low_input_low": Scenario("static", window=-0.3, held="low", max_step=RAMP_STEP),
+            "window_low_input_high": Scenario("static", window=-0.3, held="high", max_step=RAMP_STEP),
+            "window_high_input_low": Scenario("static", window=1.32, held="low", max_step=RAMP_STEP),
+            "window_high_input_high": Scenario("static", window=1.32, held="high", max_step=RAMP_STEP),
+            "power_up_vddh_leading": Scenario("power_up", lead=1.32, held="low", max_step=RAMP_STEP),
+            "power_up_vddh_leading_input_high": Scenario("power_up", lead=1.32, held="high", max_step=RAMP_STEP),
+            "pulses": Scenario("pulses", pulses=PULSES, settle=5e-9, held="low"),
+            "pulses_input_high": Scenario("pulses", pulses=PULSES, settle=5e-9, held="high"),
+            "pulses_window_high": Scenario("pulses", pulses=PULSES, settle=5e-9, held="low", window=1.32),
+            "pulses_window_high_input_high": Scenario("pulses", pulses=PULSES, settle=5e-9, held="high",
+                                                      window=1.32),
+        },
+    ),
 }
 
 

@@ -380,7 +380,7 @@ def cascode_wells(sheet, part, x, inputs, nodes):
     Each holds its pMOS cascode and clamp in one diffusion, nl2 | ML3 | nl3 | MLK | VDD, with an ntap to
     its own top node. The cascode gates of both ladders share one poly bias bar under the VDD rail.
     nodes gives the y range of the Metal1 that joins each ladder's middle node, nl2 then nr2, to its well,
-    which a coupler's row shares."""
+    which a coupler's row shares. Without nodes the join runs at the height of each clamp's gate contact."""
     n, rules, fr = sheet.nm, sheet.rules, sheet.frame
     mid = fr.middle
     cut, around = n("Cnt.a"), n("Cnt.c")
@@ -439,16 +439,22 @@ def cascode_wells(sheet, part, x, inputs, nodes):
         poly(sheet, gate, far, cy)
         clamps.append(gate_contact(sheet, gate.cx, cy))
 
-    # wells
+    # wells, which keep the frame's margin from the top and bottom edges
     wells = []
     for diffusion, (_, tap, _) in zip((lower, upper), sides):
         body = Box(diffusion.x1, diffusion.y1, diffusion.x2, diffusion.y2).grown(n("NW.c"))
-        wells.append(sheet.rect("NWell", body.union(tap.grown(n("NW.e")))))
+        well = body.union(tap.grown(n("NW.e")))
+        if well.y1 < fr.high_well_edge or well.y2 > fr.height - fr.high_well_edge:
+            raise LayoutError(f"{sheet.canvas.name}: a cascode well comes closer than {fr.high_well_edge} nm to the "
+                              f"cell's top or bottom edge")
+        wells.append(sheet.rect("NWell", well))
         gates = [gate for gate in diffusion.gates]
         sheet.rect("pSD", Box(diffusion.x1 - n("pSD.c"), min(g.y1 for g in gates) - n("pSD.i"),
                               diffusion.x2 + n("pSD.c"), max(g.y2 for g in gates) + n("pSD.i")))
 
     # ladder middle nodes: nl2 from ML2's drain to ML3's drain and MLK's gate, nr2 likewise above
+    if nodes is None:
+        nodes = [(clamp.y1, clamp.y2) for clamp in clamps]
     for diffusion, clamp, far, sign, (low, high) in ((lower, clamps[0], inputs.points["nl2"], -1, nodes[0]),
                                                       (upper, clamps[1], inputs.points["nr2"], 1, nodes[1])):
         if not (clamp.y1 <= high and low <= clamp.y2):

@@ -70,12 +70,14 @@ class Cell:
         return [port.name for port in self.ports]
 
 
-TOPOLOGIES = {"lshv": "molt.topology.lshv", "lsci": "molt.topology.lsci", "taph": "molt.topology.taph"}
+TOPOLOGIES = {"lshv": "molt.topology.lshv", "lsci": "molt.topology.lsci", "lsc": "molt.topology.lsc",
+              "taph": "molt.topology.taph"}
 
 LIBRARY = {
     "MOLT_LSHV_X1": ("lshv", 1),
     "MOLT_TAPH": ("taph", 0),
     "MOLT_LSCI_X1": ("lsci", 1),
+    "MOLT_LSC_X1": ("lsc", 1),
 }
 
 

@@ -9,8 +9,9 @@ MOLT generates level-shifter standard cells for IHP SG13G2 from a topology name 
 | MOLT_LSHV_X1 | Y = A | VSS..VDD | VSS..VDDIO | drawn |
 | MOLT_TAPH | high-well tap, VDDH decoupling | | | drawn |
 | MOLT_LSCI_X1 | Y = A | VSS..VDD | VDD..VDDH | drawn, rows open |
+| MOLT_LSC_X1 | Y = A | VSS..VDD | VDD..VDDH after settling | drawn, comparison base, stress rows open |
 
-The cells are described in `doc/lshv.rst`, `doc/lsci.rst` and `doc/frame.rst`, and their timing, energy and leakage in `doc/datasheet.rst`. The file `signoff/pending` lists the rows that a drawn cell does not meet yet, with their measured values, and the cells that are planned and not yet built.
+The cells are described in `doc/lshv.rst`, `doc/lsci.rst`, `doc/lsc.rst` and `doc/frame.rst`, and their timing, energy and leakage in `doc/datasheet.rst`. The file `signoff/pending` lists the rows that a drawn cell does not meet yet, with their measured values, and the cells that are planned and not yet built.
 
 ## Use
 
