@@ -51,6 +51,9 @@ Cell widths
    * - MOLT_LSCI_X1
      - 65
      - 31.20
+   * - MOLT_LSC_X1
+     - 25
+     - 12.00
 
 High NWell
 ----------
@@ -171,3 +174,13 @@ those of the committed LEF abstracts.
      - Metal1
      - drain strips of MN_I3 and MP_I3, each under a Metal2 column free of other nets from
        the bottom edge to the top
+   * - MOLT_LSC_X1
+     - A
+     - Metal1, Metal2, Metal3
+     - a pad between the nMOS and pMOS rows of the lower half, on the strap that joins the
+       gates of MN_I1 and ML1; its Metal2 and Metal3 run on to Cup1 along the top edge
+   * - MOLT_LSC_X1
+     - Y
+     - Metal1, Metal2, Metal3
+     - drain strip of MR4 above the VDD rail, free of the cell's Metal2 to the right and
+       below; its Metal2 and Metal3 join the Y well and Cup1

@@ -5,10 +5,9 @@ import argparse
 import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
-from molt.char.lsci import (DIRECTIONS, BenchError, Bench, coupling, cup_capacitance, divider, divider_capacitance,
-                            figure, read_extraction, relative_error, supply, wiring, worse_error)
+from molt.char.lsci import (DIRECTIONS, BenchError, bench_from, coupling, cup_capacitance, divider, divider_capacitance,
+                            figure, relative_error, wiring, worse_error)
 from molt.char.spice import SpiceError
 from molt.char.stress import LARGEST_LOAD
 from molt.topology import lsc as topology
@@ -104,22 +103,7 @@ def main(argv=None, environment=None):
     options = arguments(argv)
     environment = os.environ if environment is None else environment
     try:
-        for value, what in ((options.netlist, "netlist"), (options.header, "header"), (options.directory, "directory")):
-            if not value:
-                raise BenchError(f"no {what}: give --{what} or run under signoff")
-        if not Path(options.header).is_file():
-            raise BenchError(f"header {options.header} does not exist")
-        vdd, vddh = supply(environment, "VDD"), supply(environment, "VDDH")
-        if not 0 < vdd < vddh:
-            raise BenchError(f"VDD {vdd:.4g} V and VDDH {vddh:.4g} V are not an up-shift")
-        extraction = read_extraction(options.netlist, options.cell)
-        directory = Path(options.directory)
-        directory.mkdir(parents=True, exist_ok=True)
-        bench = Bench(extraction, Path(options.header), directory, vdd, vddh, kick=CUP2[0], floating=FLOATING_NETS,
-                      measured=(OUTPUT,))
-        print(f"{options.cell} {options.command}: VDD {vdd:.3f} V, VDDH {vddh:.3f} V, "
-              f"temperature {environment.get('SIGNOFF_TEMP', 'from the header')}")
-        run_dv(bench)
+        run_dv(bench_from(options, environment, kick=CUP2[0], floating=FLOATING_NETS, measured=(OUTPUT,)))
     except SpiceError as error:
         print(f"lsc: {error}", file=sys.stderr)
         return 1

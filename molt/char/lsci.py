@@ -765,25 +765,29 @@ def arguments(argv):
     return parser.parse_args(argv)
 
 
+def bench_from(options, environment, **fields):
+    """The bench of a command line run under signoff: its netlist, header, folder and the corner's supplies."""
+    for value, what in ((options.netlist, "netlist"), (options.header, "header"), (options.directory, "directory")):
+        if not value:
+            raise BenchError(f"no {what}: give --{what} or run under signoff")
+    if not Path(options.header).is_file():
+        raise BenchError(f"header {options.header} does not exist")
+    vdd, vddh = supply(environment, "VDD"), supply(environment, "VDDH")
+    if not 0 < vdd < vddh:
+        raise BenchError(f"VDD {vdd:.4g} V and VDDH {vddh:.4g} V are not an up-shift")
+    extraction = read_extraction(options.netlist, options.cell)
+    directory = Path(options.directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    print(f"{options.cell} {options.command}: VDD {vdd:.3f} V, VDDH {vddh:.3f} V, "
+          f"temperature {environment.get('SIGNOFF_TEMP', 'from the header')}")
+    return Bench(extraction, Path(options.header), directory, vdd, vddh, **fields)
+
+
 def main(argv=None, environment=None):
     options = arguments(argv)
     environment = os.environ if environment is None else environment
     try:
-        for value, what in ((options.netlist, "netlist"), (options.header, "header"), (options.directory, "directory")):
-            if not value:
-                raise BenchError(f"no {what}: give --{what} or run under signoff")
-        if not Path(options.header).is_file():
-            raise BenchError(f"header {options.header} does not exist")
-        vdd, vddh = supply(environment, "VDD"), supply(environment, "VDDH")
-        if not 0 < vdd < vddh:
-            raise BenchError(f"VDD {vdd:.4g} V and VDDH {vddh:.4g} V are not an up-shift")
-        extraction = read_extraction(options.netlist, options.cell)
-        directory = Path(options.directory)
-        directory.mkdir(parents=True, exist_ok=True)
-        bench = Bench(extraction, Path(options.header), directory, vdd, vddh)
-        print(f"{options.cell} {options.command}: VDD {vdd:.3f} V, VDDH {vddh:.3f} V, "
-              f"temperature {environment.get('SIGNOFF_TEMP', 'from the header')}")
-        COMMANDS[options.command](bench)
+        COMMANDS[options.command](bench_from(options, environment))
     except SpiceError as error:
         print(f"lsci: {error}", file=sys.stderr)
         return 1

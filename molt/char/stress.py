@@ -85,6 +85,30 @@ RAMP_STEP = 100e-12
 PULSES = (70e-12, 85e-12, 105e-12, 140e-12, 200e-12)
 
 
+# the stress runs of the thin-oxide ladders, the same for the improved and the plain shifter
+LADDER_SCENARIOS = {
+    "toggle_500m": Scenario("toggle", frequency=500e6),
+    "toggle_1g": Scenario("toggle", frequency=1e9),
+    "toggle_500m_largest_load": Scenario("toggle", frequency=500e6, load=LARGEST_LOAD),
+    "toggle_1g_largest_load": Scenario("toggle", frequency=1e9, load=LARGEST_LOAD),
+    "toggle_500m_smallest_load": Scenario("toggle", frequency=500e6, load=SMALLEST_LOAD),
+    "toggle_slow": Scenario("toggle", frequency=20e6, cycles=2, edge=SLOWEST_EDGE, max_step=50e-12),
+    "toggle_500m_window_high": Scenario("toggle", frequency=500e6, window=1.32),
+    "toggle_1g_window_high": Scenario("toggle", frequency=1e9, window=1.32),
+    "power_up": Scenario("power_up", max_step=RAMP_STEP),
+    "power_down": Scenario("power_down", held="high", max_step=RAMP_STEP),
+    "window_low_input_low": Scenario("static", window=-0.3, held="low", max_step=RAMP_STEP),
+    "window_low_input_high": Scenario("static", window=-0.3, held="high", max_step=RAMP_STEP),
+    "window_high_input_low": Scenario("static", window=1.32, held="low", max_step=RAMP_STEP),
+    "window_high_input_high": Scenario("static", window=1.32, held="high", max_step=RAMP_STEP),
+    "power_up_vddh_leading": Scenario("power_up", lead=1.32, held="low", max_step=RAMP_STEP),
+    "power_up_vddh_leading_input_high": Scenario("power_up", lead=1.32, held="high", max_step=RAMP_STEP),
+    "pulses": Scenario("pulses", pulses=PULSES, settle=5e-9, held="low"),
+    "pulses_input_high": Scenario("pulses", pulses=PULSES, settle=5e-9, held="high"),
+    "pulses_window_high": Scenario("pulses", pulses=PULSES, settle=5e-9, held="low", window=1.32),
+    "pulses_window_high_input_high": Scenario("pulses", pulses=PULSES, settle=5e-9, held="high", window=1.32),
+}
+
 CELLS = {
     "MOLT_LSHV_X1": Cell(
         supplies=("VDD", "VDDIO"),
@@ -121,29 +145,7 @@ CELLS = {
         rest=(("in_b", "VDD"), ("d1", "VSS"), ("d2", "VDD"), ("d3", "VSS"), ("nr0", "VSS"),
               ("nl1", "VDD"), ("nl2", "VDDH"), ("nl3", "VDDH"), ("nr1", "VSS"), ("nr2", "VSS"), ("nr3", "VDD"),
               ("Y", "VDD")),
-        scenarios={
-            "toggle_500m": Scenario("toggle", frequency=500e6),
-            "toggle_1g": Scenario("toggle", frequency=1e9),
-            "toggle_500m_largest_load": Scenario("toggle", frequency=500e6, load=LARGEST_LOAD),
-            "toggle_1g_largest_load": Scenario("toggle", frequency=1e9, load=LARGEST_LOAD),
-            "toggle_500m_smallest_load": Scenario("toggle", frequency=500e6, load=SMALLEST_LOAD),
-            "toggle_slow": Scenario("toggle", frequency=20e6, cycles=2, edge=SLOWEST_EDGE, max_step=50e-12),
-            "toggle_500m_window_high": Scenario("toggle", frequency=500e6, window=1.32),
-            "toggle_1g_window_high": Scenario("toggle", frequency=1e9, window=1.32),
-            "power_up": Scenario("power_up", max_step=RAMP_STEP),
-            "power_down": Scenario("power_down", held="high", max_step=RAMP_STEP),
-            "window_low_input_low": Scenario("static", window=-0.3, held="low", max_step=RAMP_STEP),
-            "window_low_input_high": Scenario("static", window=-0.3, held="high", max_step=RAMP_STEP),
-            "window_high_input_low": Scenario("static", window=1.32, held="low", max_step=RAMP_STEP),
-            "window_high_input_high": Scenario("static", window=1.32, held="high", max_step=RAMP_STEP),
-            "power_up_vddh_leading": Scenario("power_up", lead=1.32, held="low", max_step=RAMP_STEP),
-            "power_up_vddh_leading_input_high": Scenario("power_up", lead=1.32, held="high", max_step=RAMP_STEP),
-            "pulses": Scenario("pulses", pulses=PULSES, settle=5e-9, held="low"),
-            "pulses_input_high": Scenario("pulses", pulses=PULSES, settle=5e-9, held="high"),
-            "pulses_window_high": Scenario("pulses", pulses=PULSES, settle=5e-9, held="low", window=1.32),
-            "pulses_window_high_input_high": Scenario("pulses", pulses=PULSES, settle=5e-9, held="high",
-                                                      window=1.32),
-        },
+        scenarios=LADDER_SCENARIOS,
     ),
     # The plain shifter's output is its right ladder's top node, so the load of every toggle sits on the ladder.
     "MOLT_LSC_X1": Cell(
@@ -151,29 +153,7 @@ CELLS = {
         window=("VDDH", "VDD"),
         rest=(("in_b", "VDD"), ("nl1", "VDD"), ("nl2", "VDDH"), ("nl3", "VDDH"), ("nr1", "VSS"), ("nr2", "VSS"),
               ("Y", "VDD")),
-        scenarios={
-            "toggle_500m": Scenario("toggle", frequency=500e6),
-            "toggle_1g": Scenario("toggle", frequency=1e9),
-            "toggle_500m_largest_load": Scenario("toggle", frequency=500e6, load=LARGEST_LOAD),
-            "toggle_1g_largest_load": Scenario("toggle", frequency=1e9, load=LARGEST_LOAD),
-            "toggle_500m_smallest_load": Scenario("toggle", frequency=500e6, load=SMALLEST_LOAD),
-            "toggle_slow": Scenario("toggle", frequency=20e6, cycles=2, edge=SLOWEST_EDGE, max_step=50e-12),
-            "toggle_500m_window_high": Scenario("toggle", frequency=500e6, window=1.32),
-            "toggle_1g_window_high": Scenario("toggle", frequency=1e9, window=1.32),
-            "power_up": Scenario("power_up", max_step=RAMP_STEP),
-            "power_down": Scenario("power_down", held="high", max_step=RAMP_STEP),
-            "window_low_input_low": Scenario("static", window=-0.3, held="low", max_step=RAMP_STEP),
-            "window_low_input_high": Scenario("static", window=-0.3, held="high", max_step=RAMP_STEP),
-            "window_high_input_low": Scenario("static", window=1.32, held="low", max_step=RAMP_STEP),
-            "window_high_input_high": Scenario("static", window=1.32, held="high", max_step=RAMP_STEP),
-            "power_up_vddh_leading": Scenario("power_up", lead=1.32, held="low", max_step=RAMP_STEP),
-            "power_up_vddh_leading_input_high": Scenario("power_up", lead=1.32, held="high", max_step=RAMP_STEP),
-            "pulses": Scenario("pulses", pulses=PULSES, settle=5e-9, held="low"),
-            "pulses_input_high": Scenario("pulses", pulses=PULSES, settle=5e-9, held="high"),
-            "pulses_window_high": Scenario("pulses", pulses=PULSES, settle=5e-9, held="low", window=1.32),
-            "pulses_window_high_input_high": Scenario("pulses", pulses=PULSES, settle=5e-9, held="high",
-                                                      window=1.32),
-        },
+        scenarios=LADDER_SCENARIOS,
     ),
 }
 

@@ -70,6 +70,15 @@ class Cell:
         return [port.name for port in self.ports]
 
 
+def devices_of(netlist, sizes, oxide="lv"):
+    """The devices of a netlist table of (name, kind, drain, gate, source, bulk), sized from a drive table."""
+    devices = []
+    for name, kind, drain, gate, source, bulk in netlist:
+        width, length, fingers = sizes[name]
+        devices.append(Device(name, kind, oxide, drain, gate, source, bulk, width, length, fingers))
+    return devices
+
+
 TOPOLOGIES = {"lshv": "molt.topology.lshv", "lsci": "molt.topology.lsci", "lsc": "molt.topology.lsc",
               "taph": "molt.topology.taph"}
 

@@ -7,7 +7,7 @@ and MRK, which sit in the wells of the pMOS cascodes. Cup1 (A onto Y) and Cup2 (
 and appear in the extracted netlist only.
 """
 
-from . import Cell, Device, Port
+from . import Cell, Port, devices_of
 
 DRIVES = {
     1: {
@@ -55,11 +55,7 @@ NETLIST = [
 
 
 def cell(drive):
-    size = DRIVES[drive]
-    devices = []
-    for name, kind, drain, gate, source, bulk in NETLIST:
-        width, length, fingers = size[name]
-        devices.append(Device(name, kind, "lv", drain, gate, source, bulk, width, length, fingers))
+    devices = devices_of(NETLIST, DRIVES[drive])
     ports = [Port("A", "INPUT"), Port("Y", "OUTPUT"), Port("VDD", "INOUT", "POWER"), Port("VDDH", "INOUT", "POWER"),
              Port("VSS", "INOUT", "GROUND")]
     return Cell(f"MOLT_LSC_X{drive}", "lsc", drive, "A", ports, devices, supplies=("VDDH",),

@@ -12,7 +12,7 @@ import tomllib
 from pathlib import Path
 
 from ..layout.canvas import NM_PER_UM
-from . import Cell, Device, Port
+from . import Cell, Port, devices_of
 
 DRIVES = {
     1: {
@@ -86,11 +86,7 @@ NETLIST = [
 
 
 def cell(drive):
-    size = DRIVES[drive]
-    devices = []
-    for name, kind, drain, gate, source, bulk in NETLIST:
-        width, length, fingers = size[name]
-        devices.append(Device(name, kind, "lv", drain, gate, source, bulk, width, length, fingers))
+    devices = devices_of(NETLIST, DRIVES[drive])
     ports = [Port("A", "INPUT"), Port("Y", "OUTPUT"), Port("VDD", "INOUT", "POWER"), Port("VDDH", "INOUT", "POWER"),
              Port("VSS", "INOUT", "GROUND")]
     return Cell(f"MOLT_LSCI_X{drive}", "lsci", drive, "A", ports, devices, supplies=("VDDH",),
