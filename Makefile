@@ -41,7 +41,9 @@ BLOCK_FLOW := $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WO
 
 block: block-flow block-check
 
+# The flow's own make sees no change of a cell or a hook, so every run starts from an empty folder.
 block-flow: cells
+	rm -rf $(BLOCK)
 	mkdir -p $(BLOCK)
 	$(PY) block/bank.py > $(BLOCK)/bank.v
 	$(BLOCK_FLOW)

@@ -152,6 +152,13 @@ dont_touch and would leave its supply pins open.
 driven by a MOLT output, reaches a pin of a kit cell. The same script fails when a MOLT cell's
 VDDH or VDDIO bar is not joined to the block pin of that supply through the special wiring.
 
+``make block`` empties ``build/block`` before the flow, because the flow's own make sees no
+change of a cell, a LEF or a hook and would otherwise keep results of an earlier run. A fault
+run of signoff copies the project with its build folder, and before this the fault that drops
+the VDDH grid reached the routed check through such a stale mix, with NWell DRC errors in
+place of the open VDDH that it plants. From an empty folder it fails the routed LVS on VDDH
+alone.
+
 Placement of the shifters
 -------------------------
 

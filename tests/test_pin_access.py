@@ -72,7 +72,7 @@ OUTPUTS = [(path.stem, name) for path in sorted(LEF.glob("MOLT_*.lef"))
 
 
 def test_every_shifter_has_an_output():
-    assert {cell for cell, _ in OUTPUTS} >= {"MOLT_LSHV_X1", "MOLT_LSCI_X1"}
+    assert {cell for cell, _ in OUTPUTS} >= {"MOLT_LSHV_X1", "MOLT_LSCI_X1", "MOLT_LSC_X1"}
 
 
 @pytest.mark.parametrize("cell, pin", OUTPUTS)
