@@ -165,8 +165,8 @@ first drawing, and ``signoff extract`` of the committed layout gives the values 
 Layout
 ------
 
-The cell is 25 sites wide, 12.00 um by 7.56 um (90.72 um2), on the double-height frame of
-``doc/frame.rst``. From the left, the input column in the kit's edge profile holds I1, ML1
+The cell is 25 sites wide, 12.00 um by 7.56 um (90.72 um2), on the double-height frame of the
+library's Frame reference. From the left, the input column in the kit's edge profile holds I1, ML1
 and MLP below the VDD rail and MR1 and MRP above it. ML2 and MR2 follow in the PWell past the
 VDD NWell. The wells at nl3 (ML3, MLK) and at Y (MR3, MRK) are drawn by the same step as the
 cascode wells of MOLT_LSCI_X1, with the gates of ML2, MR2, ML3 and MR3 on one poly bar under
@@ -269,4 +269,4 @@ Liberty
 
 The cell is characterised with the others by ``make liberty`` into ``lib/molt_typ.lib`` and
 ``lib/molt_slow.lib``, with Y's swing stated as VDD..VDDH. Its tables are in
-``doc/datasheet.rst``. Signoff's liberty, logic and arcs checks pass for it at typ and slow.
+the Datasheet. Signoff's liberty, logic and arcs checks pass for it at typ and slow.
