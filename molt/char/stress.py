@@ -85,26 +85,31 @@ RAMP_STEP = 100e-12
 PULSES = (70e-12, 85e-12, 105e-12, 140e-12, 200e-12)
 
 
-# the stress runs of the thin-oxide ladders, the same for the improved and the plain shifter
-LADDER_SCENARIOS = {
+# toggles, ramps and pulses that every shifter runs
+SHIFTER_SCENARIOS = {
     "toggle_500m": Scenario("toggle", frequency=500e6),
     "toggle_1g": Scenario("toggle", frequency=1e9),
     "toggle_500m_largest_load": Scenario("toggle", frequency=500e6, load=LARGEST_LOAD),
     "toggle_1g_largest_load": Scenario("toggle", frequency=1e9, load=LARGEST_LOAD),
     "toggle_500m_smallest_load": Scenario("toggle", frequency=500e6, load=SMALLEST_LOAD),
     "toggle_slow": Scenario("toggle", frequency=20e6, cycles=2, edge=SLOWEST_EDGE, max_step=50e-12),
-    "toggle_500m_window_high": Scenario("toggle", frequency=500e6, window=1.32),
-    "toggle_1g_window_high": Scenario("toggle", frequency=1e9, window=1.32),
     "power_up": Scenario("power_up", max_step=RAMP_STEP),
     "power_down": Scenario("power_down", held="high", max_step=RAMP_STEP),
+    "pulses": Scenario("pulses", pulses=PULSES, settle=5e-9, held="low"),
+    "pulses_input_high": Scenario("pulses", pulses=PULSES, settle=5e-9, held="high"),
+}
+
+# the stress runs of the thin-oxide ladders, the same for the improved and the plain shifter
+LADDER_SCENARIOS = {
+    **SHIFTER_SCENARIOS,
+    "toggle_500m_window_high": Scenario("toggle", frequency=500e6, window=1.32),
+    "toggle_1g_window_high": Scenario("toggle", frequency=1e9, window=1.32),
     "window_low_input_low": Scenario("static", window=-0.3, held="low", max_step=RAMP_STEP),
     "window_low_input_high": Scenario("static", window=-0.3, held="high", max_step=RAMP_STEP),
     "window_high_input_low": Scenario("static", window=1.32, held="low", max_step=RAMP_STEP),
     "window_high_input_high": Scenario("static", window=1.32, held="high", max_step=RAMP_STEP),
     "power_up_vddh_leading": Scenario("power_up", lead=1.32, held="low", max_step=RAMP_STEP),
     "power_up_vddh_leading_input_high": Scenario("power_up", lead=1.32, held="high", max_step=RAMP_STEP),
-    "pulses": Scenario("pulses", pulses=PULSES, settle=5e-9, held="low"),
-    "pulses_input_high": Scenario("pulses", pulses=PULSES, settle=5e-9, held="high"),
     "pulses_window_high": Scenario("pulses", pulses=PULSES, settle=5e-9, held="low", window=1.32),
     "pulses_window_high_input_high": Scenario("pulses", pulses=PULSES, settle=5e-9, held="high", window=1.32),
 }
@@ -112,18 +117,7 @@ LADDER_SCENARIOS = {
 CELLS = {
     "MOLT_LSHV_X1": Cell(
         supplies=("VDD", "VDDIO"),
-        scenarios={
-            "toggle_500m": Scenario("toggle", frequency=500e6),
-            "toggle_1g": Scenario("toggle", frequency=1e9),
-            "toggle_500m_largest_load": Scenario("toggle", frequency=500e6, load=LARGEST_LOAD),
-            "toggle_1g_largest_load": Scenario("toggle", frequency=1e9, load=LARGEST_LOAD),
-            "toggle_500m_smallest_load": Scenario("toggle", frequency=500e6, load=SMALLEST_LOAD),
-            "toggle_slow": Scenario("toggle", frequency=20e6, cycles=2, edge=SLOWEST_EDGE, max_step=50e-12),
-            "power_up": Scenario("power_up", max_step=RAMP_STEP),
-            "power_down": Scenario("power_down", held="high", max_step=RAMP_STEP),
-            "pulses": Scenario("pulses", pulses=PULSES, settle=5e-9, held="low"),
-            "pulses_input_high": Scenario("pulses", pulses=PULSES, settle=5e-9, held="high"),
-        },
+        scenarios=SHIFTER_SCENARIOS,
     ),
     # VDDIO has no window against VDD and VDDH, so no ramp here can bound a device that reaches it.
     "MOLT_TAPH": Cell(
