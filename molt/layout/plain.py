@@ -8,7 +8,7 @@ pair runs across the middle to a contact beside the other ladder's top node.
 
 from dataclasses import dataclass
 
-from .canvas import Box, Canvas, LayoutError
+from .canvas import NM_PER_UM, Box, Canvas, LayoutError
 from .devices import contact_reach, row, tie, via, wire
 from .frame import draw_frame, frame
 from .ladder import Sheet, bar, cascode_wells, check_lengths, gate_contact, poly, route, spacing, via_pad_height
@@ -323,7 +323,7 @@ def couple(sheet, inputs, pair, couplers, values):
     points = inputs.points
 
     def buses_apart(name, gaps):
-        overlap = round(values[name] / (gaps * COMB_FF_PER_UM) * 1000)
+        overlap = round(values[name] / (gaps * COMB_FF_PER_UM) * NM_PER_UM)
         return rules.snap_up(overlap + 2 * (n("Mn.a") // 2 + n("Mn.b")))
 
     # Cup2: five rows from the bottom edge, in_b's bus past the row well and nl3's on nl3's Metal2
