@@ -154,6 +154,12 @@ Cases raised since
      - The toggle runs also bind at VDDH minus VDD of 1.32 V.
      - The rows ``lsci_stress_window_*``. The drain-source row misses by up to 0.082 V and
        is listed in ``signoff/pending``.
+   * - F
+     - At VDD 1.32 V, VDDH 2.64 V, slow, -40 C, MN_D3 exceeds the drain-source limit. A
+       1 ns tracking ramp with A high exceeds the limits.
+     - medium
+     - Stated as limits in MOLT_LSCI_X1, Ports and Results.
+     - No signoff row.
 
 Cases of the first code review
 ------------------------------

@@ -58,7 +58,9 @@ Ports
      - Metal1 rails at y = 0 and 7.56 um
 
 VDD must be on whenever VDDH is on, and VDDH minus VDD must stay between -0.3 V and 1.32 V,
-also while the supplies ramp.
+also while the supplies ramp. Each supply must take at least 1 us, the stress rows' ramp
+time, to ramp between 0 V and its level. A tracking ramp of 1 ns with A high exceeds the
+drain-source and gate limits.
 
 Devices
 -------
@@ -346,7 +348,7 @@ slow (and at sf and fs with the slow supplies where the row says so), each at -4
      - margin 0.014 V
      - typ, -40 C
      - met
-   * - stress through tracking ramps, drain-source
+   * - stress through tracking ramps of 1 us, drain-source
      - 1.50 V
      - margin 0.138 V
      - typ, -40 C
@@ -371,6 +373,9 @@ slow (and at sf and fs with the slow supplies where the row says so), each at -4
      - 235.87 um2
      -
      - open
+
+The row at VDD 1.32 V and VDDH 2.64 V is run on the typical process only. On the slow
+process at -40 C, MN_D3 exceeds the drain-source limit at these supplies.
 
 Every gate row is met. signoff's logic check passes at typ, slow, sf and fs. On the same
 bench the first drawn cell took 150 and 755 ps with a 3,810 ps falling edge of Y.
